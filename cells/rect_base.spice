@@ -2,22 +2,22 @@
 .subckt rect_base rf vout gnd
 
 * NMOS STAGES
-XM1 gnd gnd n1 gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same size as rect_core, diode-connected
-XM2 n1 n1 n2 gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same size as rect_core, diode-connected
-XM3 n2 n2 n3 gnd sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same size as rect_core, diode-connected
+XM1 gnd gnd n1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as rect_core, diode-connected
+XM2 n1 n1 n2 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as rect_core, diode-connected
+XM3 n2 n2 n3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as rect_core, diode-connected
 
 * PMOS STAGES, WELL ON SOURCE
-XM4 n4 n4 n3 n3 sky130_fd_pr__pfet_01v8 w=12 l=0.4 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ same size as rect_core, diode-connected
-XM5 n5 n5 n4 n4 sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ same size as rect_core, diode-connected
-XM6 n6 n6 n5 n5 sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ same size as rect_core, diode-connected
-XM7 n7 n7 n6 n6 sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ same size as rect_core, diode-connected
-XM8 n8 n8 n7 n7 sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ same size as rect_core, diode-connected
-XM9 n9 n9 n8 n8 sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ same size as rect_core, diode-connected
-XM10 n10 n10 n9 n9 sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ same size as rect_core, diode-connected
-XM11 n11 n11 n10 n10 sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ same size as rect_core, diode-connected
+XM4 n4 n4 n3 n3 sky130_fd_pr__pfet_01v8 w=12 l=0.4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same size as rect_core, diode-connected
+XM5 n5 n5 n4 n4 sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same size as rect_core, diode-connected
+XM6 n6 n6 n5 n5 sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same size as rect_core, diode-connected
+XM7 n7 n7 n6 n6 sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same size as rect_core, diode-connected
+XM8 n8 n8 n7 n7 sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same size as rect_core, diode-connected
+XM9 n9 n9 n8 n8 sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same size as rect_core, diode-connected
+XM10 n10 n10 n9 n9 sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same size as rect_core, diode-connected
+XM11 n11 n11 n10 n10 sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same size as rect_core, diode-connected
 
 * OUTPUT DIODE
-XM12 vout vout n11 n11 sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ same size as rect_core, diode-connected
+XM12 vout vout n11 n11 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ same size as rect_core, diode-connected
 
 * PUMP CAPACITORS
 * Odd caps face the stage node with the bottom plate, so its parasitic falls inside the stage-node wire load
@@ -47,4 +47,5 @@ CW8 n8 gnd 30f
 CW9 n9 gnd 30f
 CW10 n10 gnd 30f
 CW11 n11 gnd 30f
+CWRF rf gnd 30f $ RF bus and its feeds to the six odd caps
 .ends rect_base
