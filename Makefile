@@ -1,32 +1,55 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/run.py
 
-.PHONY: all whole tables unit signoff test trim-temperature clean
+.PHONY: all whole venv tables unit signoff test trim-temperature loss crossings clean
 
-# Whole harvester at -14 dBm, typical
+# Whole harvester at -14 dBm into 1 MOhm, typical
 all: whole
 
-whole:
-	BUKWELL_CORNER=tt $(PYTHON) benches/run.py whole
+whole: venv
+	BUKWELL_CORNER=tt $(RUN) whole
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Trimmed trips of codes 7 and 8 at 0, 27 and 70 C, typical process
-trim-temperature:
-	BUKWELL_CORNER=tt $(PYTHON) benches/run.py trim_temperature
+trim-temperature: venv
+	BUKWELL_CORNER=tt $(RUN) trim_temperature
 
-tables:
+# Rectifier loss breakdown at the two corners that are short of current
+loss: venv
+	BUKWELL_CORNER=ss_cold $(RUN) rect_loss_m14
+	BUKWELL_CORNER=ff_hot $(RUN) rect_loss_m10
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/crossings.py | tee build/crossings.log
+
+tables: venv
 	PYTHONPATH=model $(PYTHON) -m bukwell.tables --out build/tables
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
 	done; exit $$status
 
-test: tables unit signoff
-	@echo "Pending rows (signoff/pending):"
-	@cat signoff/pending
+# The pending list is printed whatever the result.
+test: venv
+	@status=0; \
+	$(MAKE) --no-print-directory tables || status=1; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "Pending rows (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

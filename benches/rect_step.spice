@@ -12,7 +12,7 @@ Harvester under an RF power step behind the L-match
 .include lmatch.spice
 
 .param period={1/915e6}
-.param a0=0.126 a1=1.0 vstart=1.25 pg_high=1 dead=0
+.param a0=0.126 a1=1.0 vstart=1.25 pg_high=1 dead=0 stop_cycles=2000
 .param b0=0 b1=0 b2=0 b3=1
 
 * RF SOURCE
@@ -41,13 +41,15 @@ cpg pg 0 20f
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12
-.save v(vout) v(pg)
-.tran {period/20} {2000*period} 0 {period/20}
+* The eight shunt fingers share gate and drain, so one finger carries an eighth of the shunt current.
+.save v(vout) v(pg) @m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]
+.tran {period/20} {stop_cycles*period} 0 {period/20}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(vout) v(pg)
+let ishunt = 8*@m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]
+wrdata step.txt v(vout) v(pg) ishunt
 .endc
 .end

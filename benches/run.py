@@ -26,6 +26,8 @@ RECT_CYCLES = 4000
 WHOLE_CYCLES = 8000
 P0_CYCLES = 8000  # within 6 mV of the settled clamp at tt (12,000-cycle run)
 WINDOW = 200
+LOSS_CYCLES = 20
+SETTLE_GUESSES = (1.05, 1.65)  # either side of the settled output at -14 dBm into 1 MOhm, every corner
 LOOP_CASES = 31  # five shunt currents by six storage capacitors, and VOUT fed from vdd
 
 
@@ -118,22 +120,34 @@ def rect_p0(setting):
     figure("vout_v", mean)
 
 
+def settle(setting, tag, dbm, rload, code, rise, guesses, swaps=None):
+    """Settled output from holds at two guesses that bracket it, refined by a third hold at their secant."""
+    holds = []
+    for vhold in guesses:
+        holds.append((vhold, hold_drift(setting, f"{tag}_{vhold:.4f}", dbm, vhold, rload, code, rise, swaps)))
+    first = measure.settled_output(holds)
+    holds.append((first, hold_drift(setting, f"{tag}_{first:.4f}", dbm, first, rload, code, rise, swaps)))
+    for vhold, drift in sorted(holds):
+        figure(f"drift_{tag}_{int(round(vhold * 1000))}mv", drift)
+    return measure.settled_output(holds)
+
+
+def hold_drift(setting, tag, dbm, vhold, rload, code, rise, swaps=None):
+    """Storage drift after release from a hold; no 1 mV guard, since an upper hold relaxes below itself."""
+    t, vout, pg = harvester(setting, tag, dbm, vhold, rload, code, vhold > rise, HOLD_CYCLES, RECT_CYCLES, swaps)
+    if vhold >= 0.9:
+        measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
+    return measure.drift_mv_us(t, vout, PERIOD, WINDOW)
+
+
 def rect_ratio(setting):
     untrimmed, code = production_code(setting)
     rise, _ = corner_trips(setting, code, untrimmed)
     settled = {}
-    for name, holds, swaps in (("comp", (1.25, 1.45), None),
-                               ("base", (0.10, 0.20), {"xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell":
-                                                       "xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell_base"})):
-        drifts = []
-        for vhold in holds:
-            t, vout, pg = harvester(setting, f"ratio_{name}_{vhold}", -14, vhold, "1meg", code, vhold > rise,
-                                    HOLD_CYCLES, RECT_CYCLES, swaps)
-            if vhold >= 0.9:
-                measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
-            drifts.append(measure.drift_mv_us(t, vout, PERIOD, WINDOW))
-            figure(f"drift_{name}_{int(round(vhold * 1000))}mv", drifts[-1])
-        settled[name] = measure.settled_secant(holds[0], drifts[0], holds[1], drifts[1])
+    for name, guesses, swaps in (("comp", SETTLE_GUESSES, None),
+                                 ("base", (0.10, 0.20), {"xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell":
+                                                         "xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell_base"})):
+        settled[name] = settle(setting, name, -14, "1meg", code, rise, guesses, swaps)
         figure(f"settled_{name}_v", settled[name])
     figure("ratio", settled["comp"] / settled["base"])
 
@@ -148,14 +162,17 @@ def whole(setting):
     measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
     fraction = measure.pg_fraction(vout, pg)
     risen = np.nonzero((t > release) & (fraction > 0.9))[0]
-    end = measure.mean_over(t, vout, PERIOD, WINDOW)
     figure("rise_v", rise)
     figure("fall_v", fall)
-    figure("vout_v", end)
-    figure("eff_pct", 100 * end ** 2 / 1e6 / (1e-3 * 10 ** (-14 / 10)))
+    figure("vout_end_v", measure.mean_over(t, vout, PERIOD, WINDOW))
     if len(risen):
         figure("cycles_to_pg", (t[risen[0]] - release) / PERIOD)
     figure("pg_frac", float(fraction[-1]))
+
+    # settled output, from holds that bracket it
+    settled = settle(setting, "settle", -14, "1meg", code, rise, SETTLE_GUESSES)
+    figure("settled_v", settled)
+    figure("settled_eff_pct", 100 * settled ** 2 / 1e6 / (1e-3 * 10 ** (-14 / 10)))
 
 
 # MONITOR BENCHES
@@ -238,27 +255,122 @@ def iq(setting):
 
 # STEPS
 
-def rect_step(setting):
+STEP_CASES = {
+    # -14 to 0 dBm in 1 us: runs until the clamp has taken the peak and the shunt regulates
+    "rise": dict(a0=emf(-14), a1=emf(0), vstart=1.25, pg_high=1, dead=0, stop_cycles=8000),
+    # 0 dBm on a dead tag: every node, the bias and the reference start at 0 V
+    "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=12000),
+    # 0 to -14 dBm from the clamp: runs until the shunt has let go
+    "fade": dict(a0=emf(0), a1=emf(-14), vstart=1.70, pg_high=1, dead=0, stop_cycles=4000),
+}
+STEP_AT = 200  # cycles before the power step
+SHUNT_OFF = 1e-9  # shunt current below which the fade is over
+SHUNT_ON = 100e-9  # shunt current that shows the clamp regulating
+
+
+def step_case(setting, code, name):
+    params = STEP_CASES[name]
+    data, _ = spice.run(setting, "rect_step", "step_" + name, dict(trim_params(code), **params),
+                        outputs=["step.txt"])
+    wave = data["step.txt"]
+    cycles = wave["time"] / PERIOD
+    if cycles[-1] < params["stop_cycles"] * 0.999:
+        raise MeasureError(f"step {name} ended at {cycles[-1]:.0f} cycles")
+    return cycles, wave["v(vout)"], wave["v(pg)"], wave["ishunt"]
+
+
+def clamp_peak(setting, code, name):
+    """Peak VOUT of a rise case, once the clamp has taken it and the shunt carries the surplus."""
+    cycles, vout, pg, shunt = step_case(setting, code, name)
+    peak = int(np.argmax(vout))
+    last = cycles >= cycles[-1] - WINDOW
+    regulating = float(np.mean(shunt[last]))
+    figure(f"{name}_peak_v", float(vout[peak]))
+    figure(f"{name}_peak_cycle", float(cycles[peak]))
+    figure(f"{name}_end_v", float(np.mean(vout[last])))
+    figure(f"{name}_end_shunt_ua", 1e6 * regulating)
+    if cycles[peak] > cycles[-1] - 2 * WINDOW or regulating < SHUNT_ON:
+        raise MeasureError(f"step {name}: the clamp has not taken the peak within {cycles[-1]:.0f} cycles "
+                           f"(peak {vout[peak]:.3f} V at cycle {cycles[peak]:.0f}, shunt {1e9 * regulating:.1f} nA)")
+    return float(vout[peak])
+
+
+def rect_step_rise(setting, name):
+    untrimmed, code = production_code(setting)
+    figure("peak_v", clamp_peak(setting, code, name))
+
+
+def rect_step_fade(setting):
     untrimmed, code = production_code(setting)
     rise, fall = corner_trips(setting, code, untrimmed)
-    cases = {
-        "rise": dict(a0=emf(-14), a1=emf(0), vstart=1.25, pg_high=1, dead=0),
-        "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1),
-        "fade": dict(a0=emf(0), a1=emf(-14), vstart=1.70, pg_high=1, dead=0),
-    }
-    result = {}
-    for name, params in cases.items():
-        data, _ = spice.run(setting, "rect_step", "step_" + name, dict(trim_params(code), **params),
-                            outputs=["step.txt"])
-        wave = data["step.txt"]
-        result[name] = wave
-        figure(f"{name}_peak_v", float(np.max(wave["v(vout)"])))
-    fade = result["fade"]
-    late = fade["time"] >= fade["time"][-1] / 2
-    figure("fade_min_v", float(np.min(fade["v(vout)"])))
-    figure("fade_margin_mv", 1e3 * (float(np.min(fade["v(vout)"])) - fall))
-    figure("fade_pg_min_frac", float(np.min(measure.pg_fraction(fade["v(vout)"][late], fade["v(pg)"][late]))))
-    figure("peak_v", max(float(np.max(result[name]["v(vout)"])) for name in ("rise", "dead")))
+    cycles, vout, pg, shunt = step_case(setting, code, "fade")
+    after = cycles >= STEP_AT
+    off = np.nonzero(after & (shunt < SHUNT_OFF))[0]
+    figure("fall_v", fall)
+    figure("fade_end_v", float(vout[-1]))
+    figure("fade_end_shunt_na", 1e9 * float(shunt[-1]))
+    if not len(off):
+        raise MeasureError(f"fade: the shunt still draws {1e9 * shunt[-1]:.2f} nA after {cycles[-1]:.0f} cycles")
+    span = after & (cycles <= cycles[off[0]])
+    figure("shunt_off_cycle", float(cycles[off[0]]))
+    figure("min_v", float(np.min(vout[span])))
+    figure("margin_mv", 1e3 * (float(np.min(vout[span])) - fall))
+    figure("pg_min_frac", float(np.min(measure.pg_fraction(vout[span], pg[span]))))
+
+
+# LOSS BREAKDOWN
+
+def rect_loss(setting, row):
+    """Where the available power goes with the output held: match, reflection, every device, load."""
+    conditions = ROWS[row]
+    vhold, rload = conditions["vhold"], conditions["rload"]
+    params = dict(emf=emf(conditions["dbm"]), vhold=vhold, rload=rload, window_cycles=LOSS_CYCLES)
+    data, _ = spice.run(setting, "rect_loss", "loss_" + row, params, outputs=["loss.txt"])
+    wave = data["loss.txt"]
+    t = wave["time"]
+    span = t[-1] - t[0]
+    if span < LOSS_CYCLES * PERIOD * 0.99:
+        raise MeasureError(f"loss window spans {span / PERIOD:.1f} cycles, expected {LOSS_CYCLES}")
+
+    def mean(values):
+        return float(np.trapezoid(values, t) / span)
+
+    current = -wave["vant#branch"]
+    available = emf(conditions["dbm"]) ** 2 / (8 * 50)
+    delivered = mean(wave["src"] * current)
+    inductor = mean((wave["xmatch.loss"] - wave["rf"]) * current)
+    received = mean(wave["rf"] * current)
+    output = vhold * (mean(wave["vhold#branch"]) + vhold / float(rload.replace("meg", "e6").replace("k", "e3")))
+    print(f"{setting.corner} {conditions['dbm']} dBm, {vhold} V held into {rload}, {LOSS_CYCLES} cycles")
+    figure("available_uw", 1e6 * available)
+    figure("reflected_uw", 1e6 * (available - delivered))
+    figure("inductor_uw", 1e6 * inductor)
+    figure("received_uw", 1e6 * received)
+    figure("output_uw", 1e6 * output)
+
+    node = {0: np.zeros_like(t), 12: np.full_like(t, vhold)}
+    for k in range(1, 12):
+        node[k] = wave[f"xrect.n{k}"]
+    print("device  forward_fc  reverse_fc  junction_fc  channel_uw  junction_uw")
+    total = 0.0
+    for k in range(1, 13):
+        model = "nfet" if k <= 3 else "pfet"
+        probe = f"@m.xrect.xm{k}.msky130_fd_pr__{model}_01v8"
+        forward, reverse, channel = measure.conduction(t, node[k - 1], node[k], wave[f"{probe}[id]"])
+        if model == "nfet":
+            # drain on node k-1, source on node k, body on ground
+            charge_d, loss_d = measure.junction(t, -node[k - 1], wave[f"{probe}[ibd]"])
+            charge_s, loss_s = measure.junction(t, -node[k], wave[f"{probe}[ibs]"])
+            charge, diode = charge_d + charge_s, loss_d + loss_s
+        else:
+            # drain on node k, source and well on node k-1
+            charge, diode = measure.junction(t, node[k] - node[k - 1], wave[f"{probe}[ibd]"])
+        scale = 1e15 / LOSS_CYCLES
+        print(f"XM{k:<5d} {forward * scale:10.2f}  {reverse * scale:10.2f}  {charge * scale:11.3f}  "
+              f"{1e6 * channel:10.3f}  {1e6 * diode:11.3f}")
+        total += channel + diode
+    figure("devices_uw", 1e6 * total)
+    figure("unaccounted_uw", 1e6 * (received - total - output))
 
 
 # LOOP GAIN
@@ -295,7 +407,11 @@ BENCHES = {
     "trim_temperature": trim_temperature,
     "pg_range": pg_range,
     "iq": iq,
-    "rect_step": rect_step,
+    "rect_step_rise": lambda s: rect_step_rise(s, "rise"),
+    "rect_step_dead": lambda s: rect_step_rise(s, "dead"),
+    "rect_step_fade": rect_step_fade,
+    "rect_loss_m14": lambda s: rect_loss(s, "m14"),
+    "rect_loss_m10": lambda s: rect_loss(s, "m10"),
 }
 
 

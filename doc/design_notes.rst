@@ -37,35 +37,82 @@ Rectifier
   upper stages (0.52 uA), a 48 um output diode (-0.7 uA), NMOS at L = 0.5 um (half the -10 dBm output)
   and W = 0.84 um (1.4 uA at -14 dBm).
 
-Rectifier corners (open)
-~~~~~~~~~~~~~~~~~~~~~~~~
+Rectifier corners
+~~~~~~~~~~~~~~~~~
 
-Two corners miss their current budget in rect_match with the output held:
-
-- ss_cold, -14 dBm: 0.87 uA of the 1.45 uA needed (1 MOhm and the monitor). The slow PMOS at 0 C conducts
-  too little forward at the 0.5 V swing. rect_m14 fails there (window 8.8 mV below the hold), and so does
-  main (VOUT settles at 1.133 V, below the trip).
-- ff_hot, -10 dBm: 3.75 uA of 5.1 uA. Reverse leakage grows with the larger swing. rect_m10 fails there.
-
-Three attempts are recorded, all from rect_match-style runs with the output held:
+The first cut missed its current budget at two corners in rect_match with the output held: ss_cold at
+-14 dBm (1.45 uA needed with 1 MOhm and the monitor) and ff_hot at -10 dBm (5.1 uA needed with 250 kOhm
+and the monitor). The attempts, all on the schematic core with the output held:
 
 1. The first cut with uniform sizes and 0.39 pF caps: ss_cold -14 dBm 0.21 uA, ff_hot -10 dBm 2.32 uA.
-2. Graded PMOS lengths and the odd caps' bottom plates on the stage nodes (the present design):
-   ss_cold -14 dBm 0.87 uA, ff_hot -10 dBm 3.55 uA after 8,000 cycles (the 3,000-cycle rect_match reads
-   about 0.2 uA high there).
-3. A sweep of 24 sizings, each retuned at -14 dBm, tt, and settled for 8,000 cycles: NMOS width, PMOS
-   width and lengths, device 12, both pump capacitors. Every change moves the two failing figures in
-   opposite directions. Among the candidates that keep tt, the sum of ss_cold -14 dBm and ff_hot -10 dBm
-   stays between 5.6 and 5.8 uA, while meeting both needs 6.55 uA. The best ss_cold candidate (PMOS
-   w = 5 um, NMOS w = 0.45 um, 12 x 12 um even caps, 128 nH) reaches 1.49 uA at ss_cold, -14 dBm, but
-   gives 4.10 uA at ff_hot, -10 dBm and 5.10 uA at ss_cold, -10 dBm, on the edge of that row. It was not
-   adopted.
+2. Graded PMOS lengths and the odd caps' bottom plates on the stage nodes: ss_cold -14 dBm 0.87 uA,
+   ff_hot -10 dBm 3.55 uA after 8,000 cycles.
+3. A sweep of 24 sizings, each retuned at -14 dBm, tt, and settled for 8,000 cycles (NMOS width, PMOS
+   width and lengths, device 12, both pump capacitors). The best ss_cold candidate reached 1.49 uA there
+   but gave 4.10 uA at ff_hot, -10 dBm. Those sizings still had every PMOS drain on the outer diffusion.
+4. Drains on the inner diffusion, devices 11 and 12 twice as wide, NMOS at the minimum width of 0.42 um,
+   and a 30 fF estimate for the RF bus, retuned to 98 nH (best of 92, 95, 98 and 104 nH at -14 dBm, tt).
+   Scratch runs of the core behind the match, held for 4,000 cycles, gave at -14 dBm 2.93 uA (tt),
+   1.83 uA (ss_cold) and 2.31 uA (ff_hot) at 1.25 V, and at -10 dBm 5.45 uA (tt), 5.61 uA (ss_cold) and
+   3.41 uA (ff_hot) at 1.2247 V. This is the present design. It meets the -14 dBm budget at every corner
+   with 26 % to spare at ss_cold, and misses only ff_hot at -10 dBm. Two further variants with longer
+   upper devices (XM10 and XM11 at l = 0.18 um, and XM10 at 0.18 um with XM11 at 0.22 um) raised ff_hot,
+   -10 dBm only to 3.72 uA while ss_cold, -14 dBm fell to 0.80 and 0.48 uA.
 
-The ff_hot loss is reverse conduction: in the reverse phase the PMOS gates sit beyond threshold at 70 C,
-and XM4, whose gate is on ground, alone loses 11.5 uW. Longer upper devices cure ff_hot but collapse the
-typical -14 dBm output (0.43 uA). A lower compensation level would help, but the level and the device
-types are fixed. We therefore hold vout_m14dbm_1meg (ss_cold), eff_m10dbm_250k (ff_hot) and main
-(ss_cold) as unmet with their best figures.
+The loss breakdown (``make loss``, schematic core, 20 cycles after 3,000 held cycles) shows where the
+available power goes at the two corners. Channel loss is the mean of the channel current times the
+drop from node k-1 to node k, and junction loss is that of the drain and source junctions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power (uW)
+     - ss_cold, -14 dBm, 1.25 V
+     - ff_hot, -10 dBm, 1.2247 V
+   * - available
+     - 39.81
+     - 100.0
+   * - reflected
+     - 1.34
+     - 5.87
+   * - inductor (Q of 30)
+     - 11.49
+     - 22.49
+   * - received by the core
+     - 26.96
+     - 71.61
+   * - channel loss, NMOS XM1 to XM3
+     - 7.15
+     - 7.68
+   * - channel loss, PMOS XM4 to XM12
+     - 17.24
+     - 50.78
+   * - junction loss, all devices
+     - 0.00
+     - 8.03
+   * - output
+     - 2.26
+     - 4.25
+   * - not accounted (integration)
+     - 0.31
+     - 0.89
+
+At ss_cold every device conducts forward and the loss is spread over the chain (XM6 4.33 uW, XM1
+3.63 uW, XM7 3.01 uW). Reverse charge is 0.4 to 5 fC a cycle against 1.97 fC delivered. The
+channel loss is the forward drop of slow devices, so the current is set by the upper devices' width.
+At ff_hot the loss sits in the two top compensated devices. XM11 moves 22.8 fC forward and 17.9 fC back
+a cycle (16.9 uW) and XM10 13.8 fC forward and 8.3 fC back (10.6 uW), against 3.8 fC delivered. Their
+gates (n6, n7) sit four nodes below their drains, and at ff and 70 C that offset plus the -10 dBm swing
+holds them above threshold in the reverse phase. The drain junctions lose another 8.0 uW, mostly in XM4
+(3.0 uW), whose gate is on ground. With the drains outer, finding T6 of the design review put about
+18 uW in the junctions at the same condition.
+
+The breakdown makes the trade plain. Everything that cuts the reverse charge of XM10 and XM11 at ff_hot
+(longer or narrower devices) cuts their forward current at ss_cold, where those same devices set the
+output. Attempt 4 gives ff_hot, -10 dBm 5.8 % conversion of the received power against the 8.4 % the row
+needs (3.41 of 5.1 uA), while the level-3 compensation and the device types are fixed. We therefore hold
+eff_m10dbm_250k at ff_hot as unmet with its best figure, and keep the present sizes for the main figure at
+every corner.
 
 Bias and reference
 ------------------

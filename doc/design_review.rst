@@ -121,7 +121,7 @@ in the README's results table and in ``doc/design_notes.rst``.
        start-up passes the bench and fails in the tag.
      - high
      - A start-up that works at DC.
-     - ``bias_start_slow``: a 10 s ramp and a restart from 0.6 V, rows bias_start_dc and bias_restart.
+     - ``bias_start_slow``: a 10 s ramp and a restart after a sag to 0.3 V, rows bias_start_dc and bias_restart.
    * - S5
      - With cstore alone the limiter loop holds about 10 degrees, and the bench skipped the loads between
        50 pF and 1 uF.

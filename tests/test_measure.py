@@ -62,18 +62,45 @@ def test_held_drift_inside_guard():
 
 def test_secant_known_answer():
     # drift = 4 mV/us per V below 1.4 V
-    assert measure.settled_secant(1.2, 0.8, 1.3, 0.4) == pytest.approx(1.4)
-    assert measure.settled_secant(1.3, 0.4, 1.2, 0.8) == pytest.approx(1.4)
+    assert measure.settled_secant(1.2, 0.8, 1.5, -0.4) == pytest.approx(1.4)
+    assert measure.settled_secant(1.5, -0.4, 1.2, 0.8) == pytest.approx(1.4)
 
 
-def test_secant_negative_drifts():
-    assert measure.settled_secant(1.2, -0.4, 1.1, 0.4) == pytest.approx(1.15)
+def test_secant_zero_drift_is_the_hold():
+    assert measure.settled_secant(1.3, 0.0, 1.4, -0.2) == pytest.approx(1.3)
 
 
-@pytest.mark.parametrize("args", [(1.2, 0.5, 1.2, 0.3), (1.2, 0.5, 1.3, 0.5), (1.2, float("nan"), 1.3, 0.1)])
+@pytest.mark.parametrize("args", [(1.2, 0.8, 1.3, 0.4), (1.2, -0.8, 1.3, -0.4)])
+def test_secant_without_bracket_fails(args):
+    # both holds on one side of the settled output: an extrapolation, never a settled figure
+    with pytest.raises(MeasureError, match="bracket"):
+        measure.settled_secant(*args)
+
+
+def test_secant_rising_drift_fails():
+    # lower hold discharging and upper one charging is an unstable point, not a settled output
+    with pytest.raises(MeasureError, match="bracket"):
+        measure.settled_secant(1.2, -0.4, 1.5, 0.8)
+
+
+@pytest.mark.parametrize("args", [(1.2, 0.5, 1.2, -0.3), (1.2, 0.0, 1.3, 0.0), (1.2, float("nan"), 1.3, -0.1),
+                                  (float("inf"), 0.5, 1.3, -0.1)])
 def test_secant_bad_input_fails(args):
     with pytest.raises(MeasureError):
         measure.settled_secant(*args)
+
+
+def test_settled_output_picks_the_bracketing_pair():
+    # drift = 4 (1.4 - v) below 1.4 V and 8 (1.4 - v) above: only the middle pair gives 1.4 V exactly
+    holds = [(1.2, 0.8), (1.35, 0.2), (1.45, -0.4), (1.7, -2.4)]
+    assert measure.settled_output(holds) == pytest.approx(1.35 + 0.2 * 0.1 / 0.6)
+    assert measure.settled_output(list(reversed(holds))) == pytest.approx(1.35 + 0.2 * 0.1 / 0.6)
+
+
+@pytest.mark.parametrize("holds", [[(1.2, 0.8)], [(1.2, 0.8), (1.3, 0.4)], [(1.2, -0.8), (1.3, 0.4)], []])
+def test_settled_output_fails_without_bracket(holds):
+    with pytest.raises(MeasureError):
+        measure.settled_output(holds)
 
 
 # PHASE MARGIN
@@ -220,3 +247,52 @@ def test_read_loop_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         measure.read_loop(path)
+
+
+# LOSS BREAKDOWN
+
+def sine_drop(cycles=4, points=4000):
+    t = np.linspace(0, cycles * PERIOD, points * cycles + 1)
+    return t, 0.2 * np.sin(2 * np.pi * t / PERIOD)
+
+
+def test_conduction_known_answer():
+    # 1 uA magnitude on a symmetric swing: half a period forward, half reverse, loss 1 uA * mean |drop|
+    t, drop = sine_drop()
+    forward, reverse, loss = measure.conduction(t, 1.0 + drop, np.full_like(t, 1.0), np.full_like(t, 1e-6))
+    assert forward == pytest.approx(2 * PERIOD * 1e-6, rel=1e-3)
+    assert reverse == pytest.approx(2 * PERIOD * 1e-6, rel=1e-3)
+    assert loss == pytest.approx(1e-6 * 0.2 * 2 / np.pi, rel=1e-3)
+
+
+def test_conduction_direction():
+    # current only while v_from is above v_to counts forward; swapping the nodes swaps the charges
+    t, drop = sine_drop()
+    magnitude = np.where(drop > 0, 3e-6, 1e-6)
+    forward, reverse, _ = measure.conduction(t, drop, np.zeros_like(t), magnitude)
+    assert forward == pytest.approx(3 * reverse, rel=1e-3)
+    back_forward, back_reverse, _ = measure.conduction(t, np.zeros_like(t), drop, magnitude)
+    assert (back_forward, back_reverse) == pytest.approx((reverse, forward))
+
+
+def test_junction_known_answer():
+    t, drop = sine_drop()
+    current = np.where(drop > 0, 2e-6, -1e-9)
+    charge, loss = measure.junction(t, drop, current)
+    assert charge == pytest.approx(2 * 2 * PERIOD * 1e-6, rel=1e-3)
+    assert loss == pytest.approx(2e-6 * 0.2 / np.pi + 1e-9 * 0.2 / np.pi, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "length"])
+def test_conduction_bad_input_fails(bad):
+    t, drop = sine_drop()
+    current = np.full_like(t, 1e-6)
+    if bad == "short":
+        t, drop, current = t[:1], drop[:1], current[:1]
+    elif bad == "nan":
+        current[5] = np.nan
+    else:
+        current = current[:-1]
+    with pytest.raises(MeasureError):
+        measure.conduction(t, drop, np.zeros_like(drop), current)
+

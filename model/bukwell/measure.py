@@ -107,13 +107,30 @@ def held_drift(t, v, period, v_hold, cycles=200, guard=1e-3):
 
 
 def settled_secant(v1, d1, v2, d2):
-    """Output where the drift crosses zero, from drifts d1 and d2 at holds v1 and v2."""
+    """Output where the drift crosses zero, from drifts d1 and d2 at holds v1 and v2 that bracket it."""
     for value in (v1, d1, v2, d2):
         if not math.isfinite(value):
             raise MeasureError("secant input is not finite")
-    if v1 == v2 or d1 == d2:
-        raise MeasureError("secant needs two distinct holds with distinct drifts")
-    return v1 - d1 * (v2 - v1) / (d2 - d1)
+    if v1 == v2:
+        raise MeasureError("secant needs two distinct holds")
+    (low, d_low), (high, d_high) = sorted(((v1, d1), (v2, d2)))
+    if not (d_low >= 0 >= d_high) or d_low == d_high:
+        raise MeasureError(
+            f"holds at {low:.4f} V ({d_low:+.4g} mV/us) and {high:.4f} V ({d_high:+.4g} mV/us) do not bracket "
+            "a settled output: the lower hold must charge and the upper one discharge")
+    return low - d_low * (high - low) / (d_high - d_low)
+
+
+def settled_output(holds):
+    """Settled output from [(hold voltage, drift)], by the secant of the neighbouring pair that brackets it."""
+    if len(holds) < 2:
+        raise MeasureError("a settled output needs at least two holds")
+    ordered = sorted(holds)
+    for (v1, d1), (v2, d2) in zip(ordered, ordered[1:]):
+        if d1 >= 0 >= d2 and d1 != d2:
+            return settled_secant(v1, d1, v2, d2)
+    raise MeasureError("no two neighbouring holds bracket the settled output: "
+                       + ", ".join(f"{v:.4f} V {d:+.4g} mV/us" for v, d in ordered))
 
 
 # LOOP GAIN
@@ -165,6 +182,36 @@ def least_margin(cases):
         raise MeasureError("no case reaches unity loop gain, so no phase margin exists")
     name = min(crossing, key=lambda key: crossing[key][0])
     return name, crossing[name][0]
+
+
+# LOSS BREAKDOWN
+
+def conduction(t, v_from, v_to, magnitude):
+    """Forward charge, reverse charge and mean channel loss of a device that conducts from v_from to v_to.
+
+    The model gives the channel current as a magnitude; it flows from the higher node to the lower one.
+    Charges are totals over the waveform, in coulombs, and the loss is a mean power in watts.
+    """
+    t, (v_from, v_to, magnitude) = _checked(t, v_from, v_to, magnitude)
+    span = t[-1] - t[0]
+    if span <= 0:
+        raise MeasureError("waveform spans no time")
+    drop = v_from - v_to
+    current = np.abs(magnitude) * np.sign(drop)
+    forward = float(np.trapezoid(np.maximum(current, 0), t))
+    reverse = float(np.trapezoid(np.maximum(-current, 0), t))
+    loss = float(np.trapezoid(np.abs(magnitude * drop), t) / span)
+    return forward, reverse, loss
+
+
+def junction(t, v_forward, current):
+    """Forward charge and mean loss of a junction whose current is positive when forward-biased."""
+    t, (v_forward, current) = _checked(t, v_forward, current)
+    span = t[-1] - t[0]
+    if span <= 0:
+        raise MeasureError("waveform spans no time")
+    charge = float(np.trapezoid(np.maximum(current, 0), t))
+    return charge, float(np.trapezoid(current * v_forward, t) / span)
 
 
 # THRESHOLDS

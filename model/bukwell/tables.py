@@ -21,6 +21,9 @@ WIDTH_UM = 10.0
 VDS = 0.5
 TEMPS = [0, 27, 70]
 COLUMNS = ["device", "temp_c", "l_um", "vgs", "id_per_um", "gm_id", "gds_id", "ft_hz"]
+DELAY_CORNERS = ["tt", "ss_cold", "ff_hot"]
+DELAY_VDD = [0.9, 1.2, 1.5, 1.95]
+DELAY_COLUMNS = ["corner", "vdd", "tphl_s", "tplh_s"]
 
 
 def deck(device, polarity, length, temp):
@@ -71,6 +74,56 @@ def sweep(device, polarity, length, temp, workdir):
     return rows
 
 
+def delay_deck(corner):
+    """A logic inverter (pfet_01v8 l=0.35, as in pg_comp) driving its twin, swept over VOUT."""
+    lines = [
+        "inverter delay",
+        corner_header(corner),
+        ".subckt inv a y vdd",
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26",
+        "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+        ".ends inv",
+        "vsup vdd 0 1.5",
+        "vin in 0 pulse(0 1.5 1n 100p 100p 20n 40n)",
+        "rin in a 10k",
+        "x1 a y vdd inv",
+        "x2 y z vdd inv",
+        ".control",
+        "set wr_singlescale",
+    ]
+    for vdd in DELAY_VDD:
+        lines += [
+            f"alter vsup dc = {vdd}",
+            f"alter @vin[pulse] = [ 0 {vdd} 1n 100p 100p 20n 40n ]",
+            "tran 5p 45n",
+            f"meas tran tphl trig v(y) val={vdd / 2} rise=1 targ v(z) val={vdd / 2} fall=1",
+            f"meas tran tplh trig v(y) val={vdd / 2} fall=1 targ v(z) val={vdd / 2} rise=1",
+            f'echo "delay {vdd} $&tphl $&tplh"',
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def delays(corner, workdir):
+    path = os.path.join(workdir, "delay.spice")
+    with open(path, "w") as handle:
+        handle.write(delay_deck(corner))
+    result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    rows = []
+    for line in result.stdout.splitlines():
+        if line.startswith("delay "):
+            fields = line.split()
+            try:
+                vdd, fall, rise = (float(x) for x in fields[1:4])
+            except ValueError as error:
+                raise RuntimeError(f"unparsed delay line: {line!r}") from error
+            rows.append([corner, vdd, fall, rise])
+    if result.returncode != 0 or len(rows) != len(DELAY_VDD):
+        raise RuntimeError(f"inverter delay at {corner} failed: {result.stdout[-2000:]}")
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/tables")
@@ -89,6 +142,18 @@ def main(argv=None):
             writer.writerow(COLUMNS)
             writer.writerows(rows)
         print(f"{device}: {len(rows)} rows")
+
+    rows = []
+    with tempfile.TemporaryDirectory() as workdir:
+        with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+            handle.write(spiceinit())
+        for corner in DELAY_CORNERS:
+            rows += delays(corner, workdir)
+    with open(os.path.join(args.out, "inverter_delay.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(DELAY_COLUMNS)
+        writer.writerows(rows)
+    print(f"inverter_delay: {len(rows)} rows")
     return 0
 
 
