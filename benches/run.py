@@ -141,6 +141,9 @@ def hold_drift(setting, tag, dbm, vhold, rload, code, rise, swaps=None):
 
 
 def rect_ratio(setting):
+    # the specification compares schematics, so both rectifiers run as schematics with wire loads
+    setting = setting.with_schematic_core()
+    print("rect_core and rect_base: schematics with estimated wire loads")
     untrimmed, code = production_code(setting)
     rise, _ = corner_trips(setting, code, untrimmed)
     settled = {}
@@ -322,6 +325,8 @@ def rect_step_fade(setting):
 
 def rect_loss(setting, row):
     """Where the available power goes with the output held: match, reflection, every device, load."""
+    # device probes need the schematic's device names
+    setting = setting.with_schematic_core()
     conditions = ROWS[row]
     vhold, rload = conditions["vhold"], conditions["rload"]
     params = dict(emf=emf(conditions["dbm"]), vhold=vhold, rload=rload, window_cycles=LOSS_CYCLES)

@@ -10,6 +10,8 @@ from bukwell.measure import read_wrdata
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 LEAF_CELLS = ["rect_core", "rect_base", "cstore", "bias", "vref", "divider", "pg_comp", "limiter"]
 TOPS = os.path.join(ROOT, "cells", "bukwell.spice")
+EXTRACTED_CORE = os.path.join(ROOT, "build", "extracted", "rect_core.spice")
+CORE_LOADS = os.path.join(ROOT, "benches", "rect_core_loads.spice")
 
 
 class SimulationError(Exception):
@@ -28,7 +30,10 @@ class Setting:
 
     @classmethod
     def from_environment(cls, default_corner="tt"):
-        """signoff's header and netlist when it runs the bench, otherwise our own at a corner."""
+        """signoff's header and netlist when it runs the bench, otherwise our own at a corner.
+
+        Our own runs take rect_core from its extraction (make extract) and fail without it.
+        """
         if os.environ.get("SIGNOFF_HEADER"):
             return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
                        os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_SEED") or None)
@@ -38,12 +43,35 @@ class Setting:
         header = os.path.join(workdir, "header.spice")
         with open(header, "w") as handle:
             handle.write(kit.corner_header(corner) + "\n")
+        if not os.path.exists(EXTRACTED_CORE):
+            raise SimulationError(f"no extracted core at {EXTRACTED_CORE}: run make extract first")
         netlist = os.path.join(workdir, "cells.spice")
         with open(netlist, "w") as handle:
             for cell in LEAF_CELLS:
-                with open(os.path.join(ROOT, "cells", cell + ".spice")) as source:
+                path = EXTRACTED_CORE if cell == "rect_core" else os.path.join(ROOT, "cells", cell + ".spice")
+                with open(path) as source:
                     handle.write(source.read() + "\n")
         return cls(header, netlist, workdir, corner)
+
+    def with_schematic_core(self):
+        """The same run with rect_core as its schematic plus the estimated wire loads."""
+        with open(self.netlist) as handle:
+            text = handle.read()
+        with open(os.path.join(ROOT, "cells", "rect_core.spice")) as handle:
+            schematic = handle.read()
+        with open(CORE_LOADS) as handle:
+            loads = handle.read()
+        ends = re.search(r"^\.ends\b.*$", schematic, re.M | re.I)
+        if not ends:
+            raise SimulationError("cells/rect_core.spice has no .ends")
+        schematic = schematic[:ends.start()] + loads + schematic[ends.start():]
+        block = re.compile(r"^\.subckt\s+rect_core\s.*?^\.ends\b[^\n]*", re.M | re.S | re.I)
+        if len(block.findall(text)) != 1:
+            raise SimulationError(f"{self.netlist}: expected one rect_core subcircuit")
+        netlist = os.path.join(self.workdir, "schematic_core.spice")
+        with open(netlist, "w") as handle:
+            handle.write(block.sub(lambda match: schematic.strip(), text))
+        return Setting(self.header, netlist, self.workdir, self.corner, self.seed)
 
     @property
     def vdd(self):
