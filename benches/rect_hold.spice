@@ -14,7 +14,7 @@ Harvester hold and release behind the L-match
 .param period={1/915e6}
 .param emf=0.126 vhold=1.25 rload=1meg
 .param hold_cycles=3000 stop_cycles=4000
-.param b0=0 b1=0 b2=0 b3=1 pg_high=1
+.param b0=0 b1=0 b2=0 b3=1 pg_high=1 stop_on_pg=0
 
 * RF SOURCE
 * 50 Ohm source of EMF sqrt(8 * 50 Ohm * P_av), then the board match
@@ -45,12 +45,18 @@ cpg pg 0 20f
 .ic v(xdut.xrect.n7)={vhold*1.013} v(xdut.xrect.n8)={vhold*1.105} v(xdut.xrect.n9)={vhold*1.184}
 .ic v(xdut.xrect.n10)={vhold*1.258} v(xdut.xrect.n11)={vhold*1.168}
 
+* PG WATCH
+* With stop_on_pg = 1 the run ends once PG passes 0.99 VOUT after the release, so the cap is only a cap.
+bwatch watch 0 v={stop_on_pg}*(v(pg)-0.99*v(vout))*(time>{(hold_cycles+1)*period}) - 1 + {stop_on_pg}
+rwatch watch 0 1meg
+
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12
 .save v(vout) v(pg)
 .tran {period/20} {stop_cycles*period} 0 {period/20}
 
 .control
+stop when v(watch) > 0
 run
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,7 @@ ROWS = {
 }
 HOLD_CYCLES = 3000
 RECT_CYCLES = 4000
-WHOLE_CYCLES = 8000
+WHOLE_CYCLES = 30000  # a cap: the run stops once PG rises
 P0_CYCLES = 8000  # within 6 mV of the settled clamp at tt (12,000-cycle run)
 WINDOW = 200
 LOSS_CYCLES = 20
@@ -87,9 +87,10 @@ def corner_trips(setting, code, untrimmed, tag="trimmed"):
 
 # HARVESTER RUNS
 
-def harvester(setting, tag, dbm, vhold, rload, code, pg_high, hold_cycles, stop_cycles, swaps=None):
+def harvester(setting, tag, dbm, vhold, rload, code, pg_high, hold_cycles, stop_cycles, swaps=None,
+              stop_on_pg=False):
     params = dict(trim_params(code), emf=emf(dbm), vhold=vhold, rload=rload, pg_high=int(pg_high),
-                  hold_cycles=max(hold_cycles, 1), stop_cycles=stop_cycles)
+                  hold_cycles=max(hold_cycles, 1), stop_cycles=stop_cycles, stop_on_pg=int(stop_on_pg))
     data, _ = spice.run(setting, "rect_hold", tag, params, outputs=["hold.txt"], swaps=swaps)
     wave = data["hold.txt"]
     return wave["time"], wave["v(vout)"], wave["v(pg)"]
@@ -160,16 +161,18 @@ def whole(setting):
     rise, fall = corner_trips(setting, code, untrimmed)
     vhold = rise - 0.010
     t, vout, pg = harvester(setting, "whole", -14, vhold, "1meg", code, False, HOLD_CYCLES,
-                            HOLD_CYCLES + WHOLE_CYCLES)
+                            HOLD_CYCLES + WHOLE_CYCLES, stop_on_pg=True)
     release = HOLD_CYCLES * PERIOD
-    measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
     fraction = measure.pg_fraction(vout, pg)
     risen = np.nonzero((t > release) & (fraction > 0.9))[0]
     figure("rise_v", rise)
     figure("fall_v", fall)
-    figure("vout_end_v", measure.mean_over(t, vout, PERIOD, WINDOW))
+    figure("vout_end_v", float(vout[-1]))
+    figure("cycles_run", (t[-1] - release) / PERIOD)
     if len(risen):
         figure("cycles_to_pg", (t[risen[0]] - release) / PERIOD)
+    else:
+        measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
     figure("pg_frac", float(fraction[-1]))
 
     # settled output, from holds that bracket it
