@@ -37,18 +37,4 @@ XC9 rf n9 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.
 XC10 n10 gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, best of 8, 10 and 12 um sides at -14 dBm, tt
 XC11 rf n11 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
 
-* ESTIMATED WIRE LOADS
-* Stage nodes, 30 fF each for n-well junction, odd-cap bottom plate and wiring
-CWRF rf gnd 30f $ RF bus and its feeds to the six odd caps
-CW1 n1 gnd 30f
-CW2 n2 gnd 30f
-CW3 n3 gnd 30f
-CW4 n4 gnd 30f
-CW5 n5 gnd 30f
-CW6 n6 gnd 30f
-CW7 n7 gnd 30f
-CW8 n8 gnd 30f
-CW9 n9 gnd 30f
-CW10 n10 gnd 30f
-CW11 n11 gnd 30f
 .ends rect_core

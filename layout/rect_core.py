@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+"""Draws rect_core into build/gds/rect_core.gds from the kit's Magic device generators."""
+
+import os
+import re
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
+BUILD = os.path.join(ROOT, "build", "gds")
+OUT = os.path.join(BUILD, "rect_core.gds")
+
+# DEVICES
+# Generator parameters per device (finger width, length, fingers); stage k conducts from node k-1 to node k.
+DEVICES = {
+    "nfet_l030": ("sky130_fd_pr__nfet_01v8", "w 0.42 l 0.3 nf 1"),
+    "pfet_l040": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.4 nf 2"),
+    "pfet_l030": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.3 nf 2"),
+    "pfet_l025": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.25 nf 2"),
+    "pfet_l020": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.2 nf 2"),
+    "pfet_l018": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.18 nf 2"),
+    "pfet_l015": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.15 nf 2"),
+    "pfet_l015_nf4": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.15 nf 4"),
+    "pfet_l015_nf8": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.15 nf 8"),
+    "mim_12": ("sky130_fd_pr__cap_mim_m3_1", "w 12 l 12"),
+    "mim_10": ("sky130_fd_pr__cap_mim_m3_1", "w 10 l 10"),
+}
+STAGES = ["nfet_l030"] * 3 + ["pfet_l040", "pfet_l030", "pfet_l025", "pfet_l020", "pfet_l018", "pfet_l018",
+                              "pfet_l015", "pfet_l015_nf4", "pfet_l015_nf8"]
+GATES = [4, 5, 6, 0, 1, 2, 3, 4, 5, 6, 7, 12]  # gate node of stage k; 0 is gnd, 12 is vout
+TRACKS = {1: 0, 4: 1, 2: 2, 5: 3, 3: 4, 6: 5, 7: 0}  # gate nodes that run along the stage row
+
+# FLOOR PLAN (um)
+PITCH = 16.0
+SPINE = 3.0        # stage node riser, right of its device
+JOG = 4.0          # stage node from the drain level down to the next source level
+UPPER = 1.0        # drain bars
+LOWER = -1.5       # source bars
+GROUND = -3.0      # even capacitor ground riser, left of its device
+TRACK_Y = 5.0
+TRACK_PITCH = 0.8
+STUB_Y = 4.5       # stage 4 gate to ground, below the tracks
+CAP_BOTTOM = 11.8
+CAP_CLEAR = 1.4    # even capacitor's node riser below its plate (capm.11, capm.2b)
+BUS_GAP = 1.7
+BUS_WIDTH = 2.5
+GND_BUS = (-7.5, -5.0)
+
+
+def layer_map():
+    """Drawing and label layers, from the kit's KLayout layer properties."""
+    drawing, label = {}, {}
+    with open(os.path.join(PDK, "libs.tech", "klayout", "tech", "sky130A.lyp")) as handle:
+        for name, purpose, number, datatype in re.findall(r"<name>(\w+)\.(drawing|label) - (\d+)/(\d+)</name>",
+                                                          handle.read()):
+            (drawing if purpose == "drawing" else label)[name] = (int(number), int(datatype))
+    return drawing, label
+
+
+LAYER, LABEL = layer_map()
+
+
+def generate():
+    """Each device from Magic's generator, one GDS file a device."""
+    folder = os.path.join(BUILD, "devices")
+    os.makedirs(folder, exist_ok=True)
+    script = ["drc off"]
+    for name, (kind, parameters) in DEVICES.items():
+        options = {"nfet": " topc 1 botc 0 viagb 100", "pfet": " topc 1 botc 1 viagr 100"}.get(kind[14:18], "")
+        script += [f"load {name}", "box 0 0 0 0", f"magic::gencell sky130::{kind} dev {parameters}{options}",
+                   f"gds write {os.path.join(folder, name)}.gds"]
+    script.append("quit -noprompt")
+    path = os.path.join(folder, "generate.tcl")
+    with open(path, "w") as handle:
+        handle.write("\n".join(script) + "\n")
+    rc = os.path.join(PDK, "libs.tech", "magic", "sky130A.magicrc")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, path], cwd=folder,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, "generate.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    cells = {}
+    for name in DEVICES:
+        wrapper = gdstk.read_gds(os.path.join(folder, name + ".gds")).top_level()[0]
+        device = wrapper.references[0].cell.copy(name)
+        cells[name] = device
+    return cells
+
+
+def shapes(cell, layer):
+    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LAYER[layer]]
+
+
+def terminals(cell):
+    """First-metal shapes of a generated transistor: source/drain strips, gate pads above and below, guard ring."""
+    (left, bottom), (right, top) = max(shapes(cell, "diff"), key=lambda box: box[1][1] - box[0][1])
+    found = {"strips": [], "above": [], "below": [], "ring": []}
+    for (x0, y0), (x1, y1) in shapes(cell, "met1"):
+        if not left < (x0 + x1) / 2 < right or x1 - x0 > right - left:
+            found["ring"].append((x0, y0, x1, y1))
+        elif y0 < top and y1 > bottom:
+            found["strips"].append(((x0 + x1) / 2, y0, y1))
+        else:
+            found["above" if y0 >= top else "below"].append((x0, y0, x1, y1))
+    found["strips"].sort()
+    found["edge"] = min(box[0][0] for box in shapes(cell, "tap"))
+    return found
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    grid = lambda value: round(value / 0.005) * 0.005
+    cell.add(gdstk.rectangle((grid(min(x0, x1)), grid(min(y0, y1))), (grid(max(x0, x1)), grid(max(y0, y1))),
+                             *LAYER[layer]))
+
+
+# VIAS
+# Cut and landing pads, with the end enclosure on the vertical sides
+
+def via1(cell, x, y):
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    for metal in ("met1", "met2"):
+        rect(cell, metal, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(cell, x, y):
+    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+    rect(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via3(cell, x, y):
+    rect(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    rect(cell, "met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def draw(cells):
+    top = gdstk.Cell("rect_core")
+    column = [PITCH * k for k in range(12)]
+    track_ends = {}
+
+    def track(node, x):
+        low, high = track_ends.get(node, (x, x))
+        track_ends[node] = (min(low, x), max(high, x))
+
+    # STAGES
+    incoming = None
+    for k, name in enumerate(STAGES, start=1):
+        x = column[k - 1]
+        device = cells[name]
+        found = terminals(device)
+        strips = found["strips"]
+        y = -(strips[0][1] + strips[0][2]) / 2
+        top.add(gdstk.Reference(device, (x, y)))
+        lower, upper = strips[0::2], strips[1::2]
+        pmos = "pfet" in name
+
+        def land(strip, level):
+            """Via from a strip to second metal, taken on to the bar at the given level."""
+            spot = min(max(level, y + strip[1] + 0.16), y + strip[2] - 0.16)
+            via1(top, x + strip[0], spot)
+            rect(top, "met2", x + strip[0] - 0.13, spot, x + strip[0] + 0.13, level)
+
+        # node k-1: a PMOS ties its well ring to the source bar; stage 1 ties its source to the substrate ring
+        if k == 1:
+            ring = found["ring"][0]
+            rect(top, "met1", x + lower[0][0] - 0.115, y + ring[3] - 0.01, x + lower[0][0] + 0.115, y + lower[0][1] + 0.01)
+        else:
+            for strip in lower:
+                land(strip, LOWER)
+            end = x + lower[-1][0]
+            if pmos:
+                ring = found["ring"][0]
+                end = x + (ring[0] + ring[2]) / 2
+                via1(top, end, LOWER)
+            rect(top, "met2", incoming, LOWER - 0.16, end, LOWER + 0.16)
+
+        # node k, out to the next stage through a jog beside the node riser
+        for strip in upper:
+            land(strip, UPPER)
+        jog = x + (PITCH / 2 if k == 12 else JOG)
+        rect(top, "met2", x + upper[0][0], UPPER - 0.16, jog, UPPER + 0.16)
+        if k < 12:
+            via2(top, x + SPINE, UPPER)
+            rect(top, "met2", jog - 0.16, LOWER - 0.16, jog + 0.16, UPPER + 0.16)
+        incoming = jog
+
+        # gate bars over the gate contacts, joined beside the device
+        if pmos:
+            riser = x + found["edge"] - 0.6
+            for side, sign in (("above", 1), ("below", -1)):
+                pads = found[side]
+                edge = y + (pads[0][1] if sign > 0 else pads[0][3])
+                rect(top, "met1", riser - 0.13, edge, x + max(pad[2] for pad in pads), edge + sign * 0.3)
+            bar_y = y + found["above"][0][1] + 0.15
+            rect(top, "met1", riser - 0.13, y + found["below"][0][3] - 0.3, riser + 0.13, bar_y)
+        else:
+            riser = x
+            bar_y = y + found["above"][0][1] + 0.15
+            pad = found["above"][0]
+            rect(top, "met1", x + pad[0], y + pad[1], x + pad[2], y + pad[1] + 0.3)
+        gate = GATES[k - 1]
+        if gate == 12:
+            tap = x + upper[-1][0]
+            rect(top, "met2", tap - 0.13, UPPER, tap + 0.13, bar_y)
+            via1(top, tap, bar_y)
+        elif gate == 0:
+            rect(top, "met1", riser - 0.13, bar_y, riser + 0.13, STUB_Y)
+            via1(top, riser, STUB_Y)
+            rect(top, "met2", x + GROUND, STUB_Y - 0.16, riser, STUB_Y + 0.16)
+            via2(top, x + GROUND, STUB_Y)
+        else:
+            level = TRACK_Y + TRACK_PITCH * TRACKS[gate]
+            rect(top, "met1", riser - 0.13, bar_y, riser + 0.13, level)
+            via1(top, riser, level)
+            track(gate, riser)
+
+        # substrate ring of each NMOS to the ground bus
+        if not pmos:
+            ring = found["ring"][0]
+            rect(top, "met1", x - 0.25, y + ring[1], x + 0.25, -6.25)
+            via1(top, x, -6.0)
+            rect(top, "met2", x - 0.25, -6.9, x + 0.25, -5.75)
+            via2(top, x, -6.6)
+
+    # PUMP CAPACITORS
+    cap_top = None
+    for k in range(1, 12):
+        x = column[k - 1]
+        cap = cells["mim_12" if k % 2 else "mim_10"]
+        metal3 = max(shapes(cap, "met3"), key=lambda box: box[1][0] - box[0][0])
+        plate = max(shapes(cap, "met4"), key=lambda box: box[1][0] - box[0][0])
+        y = CAP_BOTTOM - metal3[0][1]
+        top.add(gdstk.Reference(cap, (x, y)))
+        spine = x + SPINE
+        if not plate[0][0] + 0.5 < SPINE < plate[1][0] - 0.5:
+            sys.exit(f"capacitor {k}: the stage node riser misses the top plate")
+        if k in TRACKS:
+            via2(top, spine, TRACK_Y + TRACK_PITCH * TRACKS[k])
+            track(k, spine)
+        if k % 2:
+            rect(top, "met3", spine - 0.25, UPPER - 0.25, spine + 0.25, CAP_BOTTOM + 0.5)
+            cap_top = y + plate[1][1]
+            rf = (x + (plate[0][0] + plate[1][0]) / 2, cap_top)
+            rect(top, "met4", rf[0] - 1.0, rf[1] - 0.5, rf[0] + 1.0, rf[1] + BUS_GAP)
+        else:
+            rect(top, "met3", spine - 0.25, UPPER - 0.25, spine + 0.25, CAP_BOTTOM - CAP_CLEAR)
+            via3(top, spine, CAP_BOTTOM - CAP_CLEAR - 0.25)
+            rect(top, "met4", spine - 0.5, CAP_BOTTOM - CAP_CLEAR - 0.5, spine + 0.5, y + plate[0][1] + 0.5)
+            rect(top, "met3", x + GROUND - 0.5, GND_BUS[1] - 0.5, x + GROUND + 0.5, CAP_BOTTOM + 0.5)
+        label(top, "met3", f"n{k}", spine, TRACK_Y - 0.5)
+
+    # GATE TRACKS
+    for node, (low, high) in track_ends.items():
+        level = TRACK_Y + TRACK_PITCH * TRACKS[node]
+        rect(top, "met2", low - 0.3, level - 0.16, high + 0.3, level + 0.16)
+
+    # BUSES AND PORTS
+    left, right = column[0] - PITCH / 2, column[-1] + PITCH / 2
+    rect(top, "met3", left, GND_BUS[0], right, GND_BUS[1])
+    rect(top, "met4", left, cap_top + BUS_GAP, right, cap_top + BUS_GAP + BUS_WIDTH)
+    rect(top, "met2", right - 1.0, UPPER - 0.5, right, UPPER + 0.5)
+    label(top, "met4", "rf", (left + right) / 2, cap_top + BUS_GAP + BUS_WIDTH / 2)
+    label(top, "met3", "gnd", (left + right) / 2, sum(GND_BUS) / 2)
+    label(top, "met2", "vout", right - 0.5, UPPER)
+    return top
+
+
+def main():
+    cells = generate()
+    top = draw(cells)
+    library = gdstk.Library("rect_core", unit=1e-6, precision=5e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(OUT)
+    print(f"wrote {os.path.relpath(OUT, ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
