@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all whole tables unit signoff test trim-temperature clean
+.PHONY: all whole tables unit gds plot signoff test trim-temperature clean
 
 # Whole harvester at -14 dBm, typical
 all: whole
@@ -19,7 +19,14 @@ tables:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn rectifier core, from the kit's Magic device generators
+gds:
+	$(PYTHON) layout/rect_core.py
+
+plot: gds
+	$(PYTHON) layout/plot.py
+
+signoff: gds
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

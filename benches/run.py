@@ -107,6 +107,18 @@ def rect_row(setting, row):
     figure("drift_mv_us", drift)
 
 
+def core_m14(setting):
+    """The rectifier core alone behind the L-match, into 1 MOhm and 50 pF, from a 1.25 V hold."""
+    conditions = ROWS["m14"]
+    params = dict(emf=emf(conditions["dbm"]), vhold=conditions["vhold"], rload=conditions["rload"],
+                  hold_cycles=HOLD_CYCLES, stop_cycles=RECT_CYCLES)
+    data, _ = spice.run(setting, "core_hold", "core_m14", params, outputs=["hold.txt"])
+    wave = data["hold.txt"]
+    drift, mean = measure.held_drift(wave["time"], wave["v(vout)"], PERIOD, conditions["vhold"], WINDOW)
+    figure("vout_mean_v", mean)
+    figure("drift_mv_us", drift)
+
+
 def rect_p0(setting):
     untrimmed, code = production_code(setting)
     t, vout, pg = harvester(setting, "rect_p0", 0, 1.95, "1meg", code, True, 0, P0_CYCLES)
@@ -288,6 +300,7 @@ BENCHES = {
     "rect_m10": lambda s: rect_row(s, "m10"),
     "rect_m17": lambda s: rect_row(s, "m17"),
     "rect_p0": rect_p0,
+    "core_m14": core_m14,
     "rect_ratio": rect_ratio,
     "whole": whole,
     "pg_trim": pg_trim,

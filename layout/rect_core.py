@@ -81,6 +81,8 @@ def generate():
                             capture_output=True, text=True)
     with open(os.path.join(folder, "generate.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"magic exited with {result.returncode}; see {os.path.relpath(folder, ROOT)}/generate.log")
     cells = {}
     for name in DEVICES:
         wrapper = gdstk.read_gds(os.path.join(folder, name + ".gds")).top_level()[0]
