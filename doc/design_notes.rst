@@ -2,8 +2,8 @@ Design notes
 ============
 
 These notes keep each design failure we met, with its cause and the fix, and the attempts on every row
-that is still open. Figures name the deck and corner that made them. All of them are schematic figures:
-nothing is drawn or extracted yet.
+that is still open. Figures name the deck and corner that made them. They are schematic figures, except
+in the section on the rectifier layout, which says which of its figures come from the extraction.
 
 Rectifier
 ---------
@@ -230,3 +230,79 @@ Loop bench source resistance
   rectifier no longer has. rect_ratio's two holds at tt give about 1 MOhm at -14 dBm, so the bench now
   uses 1 MOhm. Scratch runs of the same deck with 20 kOhm, 50 kOhm and 1 MOhm gave least margins of
   50.4, 50.4 and 50.3 degrees at ss_cold (71.3, 71.1 and 68.9 at tt; 69.0, 67.9 and 64.9 at ff_hot).
+
+Rectifier layout
+----------------
+
+``layout/rect_core.py`` draws rect_core with gdstk from devices that Magic's sky130 generators make
+(``make gds``). The twelve stages sit in a row at a 16 um pitch, with the pump capacitors above them, the
+RF bus on metal 4 above the capacitors and the ground bus on metal 3 below the devices. Every device has
+the same orientation. Each PMOS has its own n-well and guard ring, and the ring is tied to the source
+bar, so the well sits on node k-1. Drains take the inner strips and run to the next stage on metal 2.
+Each stage node rises on metal 3 into its capacitor and meets its gate track on metal 2, and the six odd
+capacitors hang from the RF bus on stubs of the same length. The NMOS guard rings are the only substrate
+taps, and they are on gnd. The ports rf, vout and gnd and the nodes n1 to n11 are labelled on metal in
+the top cell. The schematic lost its estimated wire loads (CWRF and CW1 to CW11) when the layout passed
+LVS, because the extraction now carries them.
+
+Failures met while drawing:
+
+- **Generator placed nothing.** Magic's gencell in batch mode needs a box in the edit cell and takes its
+  parameters as key and value words, not as one dict. The script sets a box before each device.
+- **Floating gates on short channels.** At l = 0.25 um and below, the generator alternates the gate
+  contacts between the top and bottom of the fingers, because a poly contact is wider than the finger.
+  With the bottom contacts turned off, half the fingers had no gate contact, and LVS found 16 PMOS
+  against 9. The devices now have contacts at both ends, with a gate bar at each end joined by a metal 1
+  riser left of the guard ring. The source tie moved from the ring's bottom bar to its right side, which
+  the source bar reaches on metal 2.
+- **Gate bar against the NMOS strips.** A gate bar grown by 35 nm on each side for via enclosure came
+  0.125 um from the source/drain strips (met1.2). Gate bars now grow away from the diffusion.
+- **Metal 3 near the MIM plates.** The via that brings an even capacitor's top plate down to its node
+  sat 0.65 um below the grounded bottom plate, which broke capm.2b_a in the kit's deck (1.2 um from a
+  bottom plate to other metal 3) and capm.11 in Magic (1.34 um from capm). It now sits 1.4 um below the
+  plate.
+- **Port on a loose piece.** The vout pin stayed at the old drain level after the drain bars moved, so
+  its label named a separate piece and LVS reported vout short of a gate and a drain. The pin now sits
+  on the drain bar.
+
+Figures of ``signoff run signoff/rect_core.toml`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - DRC, Magic full rules and the kit's KLayout deck
+     - 0 errors
+   * - LVS, netgen
+     - match (12 transistors, 11 MIM capacitors, 14 nets)
+   * - Area
+     - 6,817 um2 (192 um by 35.5 um)
+   * - Wiring capacitance (rect_core.wiring_fF)
+     - 346 fF
+   * - Fault missing_via (node 7's via2 left out)
+     - caught by LVS
+
+The extraction puts 20.4 fF from rf to gnd, against the 30 fF that CWRF estimated, and a further 13.8 fF
+from rf to each odd node, the fringe of the MIM top plate beyond capm, in parallel with each 0.29 pF pump
+capacitor (83 fF in all). The stage nodes carry 10 to 24 fF to gnd, against the 30 fF estimates, and up
+to 11 fF to their neighbours. The L-match was tuned on the schematic with its estimates and has not been
+tuned again on the extraction.
+
+core_m14dbm_1meg in the same run, extracted core alone behind the L-match into 1 MOhm and 50 pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window mean (V)
+     - Drift (mV/us)
+   * - tt
+     - 1.2782
+     - 28.53
+   * - ss_cold
+     - 1.24896, 1.04 mV below the hold, so the row fails
+     - -0.79 (from the run's waveform; the bench reports failure)
+   * - ff_hot
+     - 1.2703
+     - 20.07

@@ -15,8 +15,8 @@ a trimmed power-good comparator and a shunt limiter. There is no other supply an
 
 ## Results
 
-All figures are schematic figures from one `signoff run signoff/bukwell.toml` of this revision (the
-full CI run; nothing is drawn or extracted yet). A figure at ss_cold or ff_hot is given where the row runs
+All figures are schematic figures from one `signoff run signoff/bukwell.toml` (the full CI run), made
+before rect_core was drawn, while its schematic still carried estimated wire loads. A figure at ss_cold or ff_hot is given where the row runs
 there. Rows with mismatch give the range over 30 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
@@ -96,10 +96,10 @@ On a fresh machine with the PDK, ngspice and signoff (the `chip` image), two com
 - `make` runs the whole harvester at -14 dBm into 1 MΩ at the typical corner (trimmed by the production
   rule) and prints VOUT, the efficiency and PG over VOUT.
 - `make test` builds the gm/ID, leakage and delay tables, runs the unit tests of the measurements, the
-  trim rule and the divider generator, then `signoff run` on each configuration in `signoff/`, and prints
-  the pending list.
+  trim rule and the divider generator, draws rect_core (`make gds`, which needs Magic), then runs
+  `signoff run` on each configuration in `signoff/`, and prints the pending list.
 
-`make trim-temperature` prints the trimmed trips of codes 7 and 8 at 0, 27 and 70 C. `.ci/run` installs
+`make plot` redraws `doc/rect_core_layout.png` from the built GDS. `make trim-temperature` prints the trimmed trips of codes 7 and 8 at 0, 27 and 70 C. `.ci/run` installs
 what the tests need (Python packages in `build/venv`) and runs `make test`.
 
 | Folder | Contents |
@@ -108,5 +108,6 @@ what the tests need (Python packages in `build/venv`) and runs `make test`.
 | `benches/` | ngspice decks, the L-match, and `run.py`, which drives the command benches |
 | `model/bukwell/` | measurements, trim rule, divider generator, table generator |
 | `signoff/` | configuration, locked limits (copied), pending list |
-| `tests/` | unit tests; `cases/` holds inputs written here |
-| `doc/` | design review, design notes |
+| `layout/` | `rect_core.py`, which draws rect_core into `build/gds/rect_core.gds`, and `plot.py` |
+| `tests/` | unit tests; `cases/` holds inputs written here, `faults/` the planted faults |
+| `doc/` | design review, design notes, layout plot |
