@@ -69,6 +69,7 @@ def generate():
     os.makedirs(folder, exist_ok=True)
     script = ["drc off"]
     for name, (kind, parameters) in DEVICES.items():
+        # Short fingers get their gate contacts alternately at the top and the bottom, so PMOS take both ends.
         options = {"nfet": " topc 1 botc 0 viagb 100", "pfet": " topc 1 botc 1 viagr 100"}.get(kind[14:18], "")
         script += [f"load {name}", "box 0 0 0 0", f"magic::gencell sky130::{kind} dev {parameters}{options}",
                    f"gds write {os.path.join(folder, name)}.gds"]
@@ -172,7 +173,8 @@ def draw(cells):
         # node k-1: a PMOS ties its well ring to the source bar; stage 1 ties its source to the substrate ring
         if k == 1:
             ring = found["ring"][0]
-            rect(top, "met1", x + lower[0][0] - 0.115, y + ring[3] - 0.01, x + lower[0][0] + 0.115, y + lower[0][1] + 0.01)
+            rect(top, "met1", x + lower[0][0] - 0.115, y + ring[3] - 0.01,
+                 x + lower[0][0] + 0.115, y + lower[0][1] + 0.01)
         else:
             for strip in lower:
                 land(strip, LOWER)
@@ -226,10 +228,11 @@ def draw(cells):
         # substrate ring of each NMOS to the ground bus
         if not pmos:
             ring = found["ring"][0]
-            rect(top, "met1", x - 0.25, y + ring[1], x + 0.25, -6.25)
-            via1(top, x, -6.0)
-            rect(top, "met2", x - 0.25, -6.9, x + 0.25, -5.75)
-            via2(top, x, -6.6)
+            bus = sum(GND_BUS) / 2
+            rect(top, "met1", x - 0.25, y + ring[1], x + 0.25, bus)
+            via1(top, x, bus + 0.25)
+            rect(top, "met2", x - 0.25, bus - 0.65, x + 0.25, bus + 0.5)
+            via2(top, x, bus - 0.35)
 
     # PUMP CAPACITORS
     cap_top = None
