@@ -286,9 +286,11 @@ Figures of ``signoff run signoff/rect_core.toml`` on the extracted core:
 The extraction puts 20.4 fF from rf to gnd, against the 30 fF that CWRF estimated, and a further 13.8 fF
 from rf to each odd node, the fringe of the MIM top plate beyond capm, in parallel with each 0.29 pF pump
 capacitor (83 fF in all). The stage nodes carry 10 to 24 fF to gnd, against the 30 fF estimates, and up
-to 11 fF to their neighbours. A small-signal AC run at 915 MHz, tt, with vout held at 1.25 V and no RF
-drive, gives an rf input capacitance of 266 fF for the extraction, 314 fF for the schematic with its
-estimated wire loads and 144 fF for the schematic without them. The stage-node loads count for most of
+to 11 fF to their neighbours. The small-signal deck ``benches/core_cin.spice`` (bench core_cin, 915 MHz,
+vout held at 1.25 V, no RF drive) gives an rf input capacitance of 266 fF for the extraction
+(``signoff sim signoff/rect_core.toml core_cin --corner tt``) and 144 fF for the schematic without wire
+loads (the same with ``--schematic``). Run by hand on the schematic as it stood with its estimates, the
+deck gives 314 fF. The stage-node loads count for most of
 it, because each odd node's capacitance to gnd is in series with its pump capacitor. The L-match was tuned
 on the schematic with its estimates, so the drawn core sees it about 48 fF off, and it has not been tuned
 again on the extraction.
