@@ -3,12 +3,12 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/run.py
 
-.PHONY: all whole venv tables unit signoff test trim-temperature loss crossings clean
+.PHONY: all whole venv tables unit gds extract plot signoff test trim-temperature loss crossings clean
 
 # Whole harvester at -14 dBm into 1 MOhm, typical
 all: whole
 
-whole: venv
+whole: extract
 	BUKWELL_CORNER=tt $(RUN) whole
 
 venv: $(VENV)/ready
@@ -19,11 +19,11 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Trimmed trips of codes 7 and 8 at 0, 27 and 70 C, typical process
-trim-temperature: venv
+trim-temperature: extract
 	BUKWELL_CORNER=tt $(RUN) trim_temperature
 
 # Rectifier loss breakdown at the two corners that are short of current
-loss: venv
+loss: extract
 	BUKWELL_CORNER=ss_cold $(RUN) rect_loss_m14
 	BUKWELL_CORNER=ff_hot $(RUN) rect_loss_m10
 
@@ -37,7 +37,18 @@ tables: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# Drawn rectifier core, from the kit's Magic device generators
+gds: venv
+	$(PYTHON) layout/rect_core.py
+
+# Extracted core for our own runs (make whole, loss, trim-temperature)
+extract: gds
+	signoff extract signoff/rect_core.toml rect_core
+
+plot: gds
+	$(PYTHON) layout/plot.py
+
+signoff: gds
 	@status=0; for config in $(CONFIGS); do \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
 	done; exit $$status
