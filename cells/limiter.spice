@@ -44,17 +44,24 @@ XCL out vout sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pF, about ten times 
 CCLW vout gnd 0.24p $ estimated bottom-plate load
 
 * LEAKS
-* The weak stack alone discharges the gate of a dead tag. The strong leak is enabled by ilim,
+* The weak stack alone discharges the gate of a dead tag. The strong leak is switched by en,
 * so it adds the gate conductance the loop needs only once the bias runs.
 XLK1 out out lk gnd sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode leak, draws nothing with the gate low
 XLK2 lk out gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked, the l=20 bin fails at ss near zero bias
 * The enable must never limit the strong leak. A limited leak lets the replica in the tail
 * raise the gate faster than the leak can follow, so the gate latches high for a held VOUT.
 XLS out out ls gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong leak, about 1/180 of the shunt, for phase margin at 400 uA
-XLEA ls ilim gnd gnd sky130_fd_pr__nfet_01v8 w=256 l=0.5 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ enable, quarter 1 of 4, wide so it never limits the leak at 400 uA, ss_cold
-XLEB ls ilim gnd gnd sky130_fd_pr__nfet_01v8 w=256 l=0.5 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ quarter 2
-XLEC ls ilim gnd gnd sky130_fd_pr__nfet_01v8 w=256 l=0.5 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ quarter 3
-XLED ls ilim gnd gnd sky130_fd_pr__nfet_01v8 w=256 l=0.5 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ quarter 4
+XLE ls en gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch, under 1 mV at 400 uA with its gate at VOUT
+
+* ENABLE
+* run is pulled low by a copy of the bias current and held at VOUT by a leak while the bias is off.
+* Once run is low the sense device sits in triode and draws only that leak.
+XNS run ilim gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies MB, 15 nA against a leak of at most 30 pA
+XPR run vout vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-state leak sets run high with no bias
+XCR run vout sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, run follows a fast VOUT edge so a dead tag keeps the leak off
+CCRW vout gnd 5f $ estimated bottom-plate load
+XIP en run vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter, long to bound the crowbar current on a slow run edge
+XIN en run gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 .ends limiter_amp
 
 .subckt limiter_shunt vout gnd gate
