@@ -271,11 +271,14 @@ def lim_loop(folder):
     cases = {}
     for name in files:
         case = name[len("loop_"):-len(".txt")]
-        cases[case] = measure.phase_margin(*measure.read_loop(os.path.join(folder, name)))
+        try:
+            cases[case] = measure.phase_margin(*measure.read_loop(os.path.join(folder, name)))
+        except MeasureError as error:
+            raise MeasureError(f"case {case}: {error}") from error
         margin, cross, gain_margin = cases[case]
         if margin is None:
             margin_text = "phase never reaches -180 deg" if gain_margin is None else f"gain margin {gain_margin:.1f} dB"
-            print(f"case {case}: loop gain stays below unity, {margin_text}")
+            print(f"case {case}: no crossover, loop gain below unity from 1 mHz, {margin_text}")
         else:
             figure(f"pm_{case}", margin)
     worst, margin = measure.least_margin(cases)

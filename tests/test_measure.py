@@ -119,10 +119,92 @@ def test_phase_margin_inverted_return_ratio_fails():
         measure.phase_margin(freq, t.real, t.imag)
 
 
+def test_phase_margin_one_pole_known_answer():
+    # 100 / (1 + s / 1 kHz) with a second pole at 1 MHz crosses at 99.5 kHz, 89.4 + 5.7 degrees down
+    freq = np.logspace(0, 9, 2000)
+    t = two_pole(100, 1e3, 1e6, freq)
+    margin, cross, gain_margin = measure.phase_margin(freq, t.real, t.imag)
+    assert cross == pytest.approx(9.95e4, rel=0.02)
+    expected = 180 - math.degrees(math.atan(99.5) + math.atan(0.0995))
+    assert margin == pytest.approx(expected, abs=0.3)
+
+
+def test_phase_margin_sees_a_factor_of_two():
+    freq = np.logspace(0, 9, 2000)
+    once = measure.phase_margin(freq, *(lambda t: (t.real, t.imag))(two_pole(1000, 1e3, 1e6, freq)))
+    twice = measure.phase_margin(freq, *(lambda t: (t.real, t.imag))(two_pole(2000, 1e3, 1e6, freq)))
+    assert twice[1] > 1.4 * once[1]
+    assert twice[0] < once[0] - 10
+
+
+def test_crossover_below_sweep_start_is_not_read_as_no_crossover():
+    # DC gain 20 with its pole at 45 mHz: at 1 Hz |T| is 0.895 at -87.4 degrees
+    pole = 1 / math.sqrt((20 / 0.895) ** 2 - 1)
+    freq = np.logspace(0, 6, 200)
+    t = two_pole(20, pole, 1e5, freq)
+    assert abs(t[0]) == pytest.approx(0.895, rel=1e-3)
+    with pytest.raises(MeasureError, match="lowest pole"):
+        measure.phase_margin(freq, t.real, t.imag)
+
+    # the same loop swept from a decade below its pole
+    freq = np.logspace(math.log10(pole / 10), 6, 400)
+    t = two_pole(20, pole, 1e5, freq)
+    margin, cross, gain_margin = measure.phase_margin(freq, t.real, t.imag)
+    cross_expected = pole * math.sqrt(399)
+    assert cross == pytest.approx(cross_expected, rel=0.02)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(399))), abs=0.5)
+
+
+def test_tiny_negative_return_ratio_is_no_crossover():
+    freq = np.logspace(-3, 9, 400)
+    t = -two_pole(2.2e-6, 1e3, 1e6, freq)
+    margin, cross, gain_margin = measure.phase_margin(freq, t.real, t.imag)
+    assert margin is None and cross is None
+    assert gain_margin == pytest.approx(-20 * math.log10(2.2e-6), abs=0.1)
+
+
+def test_tiny_negative_return_ratio_either_wrap():
+    # ngspice may report the DC phase as +180 or -180 degrees
+    freq = np.logspace(-3, 9, 400)
+    t = -two_pole(2.2e-6, 1e3, 1e6, freq)
+    for first in (complex(t[0].real, 1e-15), complex(t[0].real, -1e-15)):
+        wave = t.copy()
+        wave[0] = first
+        margin, cross, gain_margin = measure.phase_margin(freq, wave.real, wave.imag)
+        assert margin is None
+        assert gain_margin == pytest.approx(113.15, abs=0.1)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "reversed", "zero"])
+def test_phase_margin_garbled_input_fails(broken):
+    freq = np.logspace(0, 9, 200)
+    t = two_pole(1000, 1e3, 1e6, freq)
+    real, imag = t.real.copy(), t.imag.copy()
+    if broken == "nan":
+        real[50] = float("nan")
+    elif broken == "short":
+        real = real[:-1]
+    elif broken == "reversed":
+        freq = freq[::-1]
+    else:
+        real[10] = imag[10] = 0.0
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, real, imag)
+
+
+def test_loop_above_unity_at_sweep_end_fails():
+    freq = np.logspace(0, 3, 100)
+    t = two_pole(1000, 1e3, 1e6, freq)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, t.real, t.imag)
+
+
 def test_least_margin_either_order():
     assert measure.least_margin({"a": (50.0, 1e5, None), "b": (40.0, 1e6, None)}) == ("b", 40.0)
     assert measure.least_margin({"b": (40.0, 1e6, None), "a": (50.0, 1e5, None)}) == ("b", 40.0)
     assert measure.least_margin({"a": (None, None, 30.0), "b": (60.0, 1e6, None)}) == ("b", 60.0)
+    assert measure.least_margin({"b": (60.0, 1e6, None), "a": (None, None, 30.0)}) == ("b", 60.0)
+    assert measure.least_margin({"c": (55.0, 1e4, 20.0), "a": (None, None, 113.0), "b": (48.0, 1e3, None)}) == ("b", 48.0)
 
 
 def test_least_margin_without_crossover_fails():

@@ -118,44 +118,66 @@ def settled_secant(v1, d1, v2, d2):
 
 # LOOP GAIN
 
+PLATEAU_DEG = 20  # largest phase at the sweep start, from 0 or 180 degrees, still taken as the DC plateau
+
+
 def phase_margin(freq, real, imag):
-    """Phase margin of a return ratio T(f) that is positive at DC.
+    """Phase margin of a return ratio T(f) whose sweep starts on its low-frequency plateau.
 
     Returns (margin in degrees or None, crossover frequency or None, gain margin in dB or None).
-    A loop whose gain never reaches unity has no phase margin; its gain margin is returned instead.
+    A loop whose gain stays below unity has no crossover and is returned with its gain margin only;
+    a negligible T of either sign is such a loop.
     """
     freq, (real, imag) = _checked(freq, real, imag)
     gain = np.asarray(real) + 1j * np.asarray(imag)
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency is not increasing")
-    if gain[0].real <= 0:
-        raise MeasureError("return ratio is not positive at the lowest frequency")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not positive and increasing")
     magnitude = np.abs(gain)
-    phase = np.unwrap(np.angle(gain))
-    phase_deg = np.degrees(phase)
+    if np.any(magnitude == 0):
+        raise MeasureError("return ratio is zero at a point of the sweep")
 
-    gain_margin = None
-    below = np.nonzero(phase_deg <= -180)[0]
-    if len(below):
-        k = below[0]
-        if k == 0:
-            raise MeasureError("phase starts at or beyond -180 degrees")
-        fraction = (-180 - phase_deg[k - 1]) / (phase_deg[k] - phase_deg[k - 1])
-        mag180 = magnitude[k - 1] + fraction * (magnitude[k] - magnitude[k - 1])
-        gain_margin = float(-20 * math.log10(mag180))
+    # LOW-FREQUENCY PLATEAU
+    # A sweep that starts above a pole may start just below unity with a large gain below it,
+    # so the sign and size of T are read only where the phase is still flat.
+    start = math.degrees(math.atan2(gain[0].imag, gain[0].real))
+    positive_feedback = abs(start) >= 180 - PLATEAU_DEG
+    if abs(start) > PLATEAU_DEG and not positive_feedback:
+        raise MeasureError(f"the sweep starts at {start:.1f} degrees, above the loop's lowest pole, "
+                           "so its low-frequency gain is unknown")
+    if positive_feedback and magnitude[0] >= 1:
+        raise MeasureError(f"positive feedback with |T| = {magnitude[0]:.3g} at the lowest frequency")
+    phase_deg = np.degrees(np.unwrap(np.angle(gain)))
+    phase_deg += start - phase_deg[0]
+    if positive_feedback and start > 0:
+        phase_deg -= 360
 
-    if magnitude[0] < 1:
+    # GAIN MARGIN
+    # |T| wherever the phase passes an odd multiple of 180 degrees, and at DC for a negative T
+    turns = np.floor((phase_deg + 180) / 360)
+    levels = []
+    if positive_feedback:
+        levels.append(magnitude[0])
+    for k in np.nonzero(turns[1:] != turns[:-1])[0]:
+        edge = 360 * max(turns[k], turns[k + 1]) - 180
+        fraction = (edge - phase_deg[k]) / (phase_deg[k + 1] - phase_deg[k])
+        levels.append(magnitude[k] + fraction * (magnitude[k + 1] - magnitude[k]))
+    gain_margin = float(-20 * math.log10(max(levels))) if levels else None
+
+    # UNITY CROSSINGS
+    above = magnitude >= 1
+    if not np.any(above):
         return None, None, gain_margin
-    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if not len(crossings):
-        raise MeasureError("loop gain stays above unity over the whole sweep")
-    k = crossings[0]
-    logm = np.log10(magnitude[k:k + 2])
-    fraction = (0 - logm[0]) / (logm[1] - logm[0])
-    cross_phase = phase_deg[k] + fraction * (phase_deg[k + 1] - phase_deg[k])
-    logf = np.log10(freq[k:k + 2])
-    cross_freq = 10 ** (logf[0] + fraction * (logf[1] - logf[0]))
-    return float(180 + cross_phase), float(cross_freq), gain_margin
+    if np.all(above) or above[-1]:
+        raise MeasureError("loop gain is still above unity at the end of the sweep")
+    margins = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        logm = np.log10(magnitude[k:k + 2])
+        fraction = (0 - logm[0]) / (logm[1] - logm[0])
+        cross_phase = phase_deg[k] + fraction * (phase_deg[k + 1] - phase_deg[k])
+        logf = np.log10(freq[k:k + 2])
+        margins.append((float(180 + cross_phase), float(10 ** (logf[0] + fraction * (logf[1] - logf[0])))))
+    margin, cross_freq = min(margins)
+    return margin, cross_freq, gain_margin
 
 
 def least_margin(cases):
