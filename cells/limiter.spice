@@ -18,8 +18,9 @@ XM2 d2 vref tail gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * MIRRORS
 * Every mirror is built from w=1 units so that narrow-width effects cancel in the 4:1 ratios.
-* The short pull-down (gds/ID 1.5 /V) and the leaks set the gate conductance. The PMOS stay
-* at l=1, because at l=0.5 their off leakage matched the idle pull-down at ff_hot.
+* The pull-down's output conductance and the leaks set the gate conductance. The PMOS stay
+* at l=1, because at l=0.5 their off leakage matched the idle pull-down at ff_hot, and at l=2
+* their gain takes the margin at 400 uA, ss_cold, below 45 degrees.
 XM3A d1 d1 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for 0.9 V headroom, unit 1 of 4
 XM3B d1 d1 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 2
 XM3C d1 d1 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 3
@@ -33,11 +34,11 @@ XM4B d2 d2 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XM4C d2 d2 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 3
 XM4D d2 d2 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 4
 XM6 d6 d2 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit keeps the idle branch at 7.5 nA
-XM7 d6 d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down mirror input
-XM8A out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the full tail current, gds/ID 1.5, unit 1 of 4
-XM8B out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 2
-XM8C out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 3
-XM8D out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 4
+XM7 d6 d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down mirror input, l=1 for matching, since l=0.15 set most of the clamp spread
+XM8A out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the full tail current, unit 1 of 4
+XM8B out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 2
+XM8C out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 3
+XM8D out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 4
 
 * LEAD
 XCL out vout sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pF, about ten times the shunt gate
