@@ -261,6 +261,24 @@ def rect_step(setting):
     figure("peak_v", max(float(np.max(result[name]["v(vout)"])) for name in ("rise", "dead")))
 
 
+# LIMITER
+
+def lim_rise(setting):
+    """Peak VOUT for 200 uA ramped into the limiter and its loads in 1 us, from a held start.
+
+    1.70 V starts the rise at the clamp; 1.50 V is near where -14 dBm settles, so the shunt gate
+    starts from zero.
+    """
+    peaks = []
+    for start in (1.5, 1.7):
+        _, log = spice.run(setting, "lim_rise", f"rise_{round(start * 100)}", dict(vstart=start))
+        peak = spice.printed(log, "peak_v")
+        figure(f"peak_from_{round(start * 100)}_v", peak)
+        figure(f"end_from_{round(start * 100)}_v", spice.printed(log, "end_v"))
+        peaks.append(peak)
+    figure("peak_v", max(peaks))
+
+
 # LOOP GAIN
 
 def lim_loop(folder):
@@ -299,6 +317,7 @@ BENCHES = {
     "pg_range": pg_range,
     "iq": iq,
     "rect_step": rect_step,
+    "lim_rise": lim_rise,
 }
 
 
