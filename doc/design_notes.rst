@@ -139,6 +139,47 @@ Limiter
   two stacked l = 10 um devices.
 - **Lead coupling in transients.** ``.ic v(vout)`` broke the floating gate node, so block benches hold VOUT
   through a switch and release it instead.
+- **Enable on a bias node.** The strong leak was switched by four 256 um NMOS whose gates sat on ilim, about
+  4.6 pF on a 15 nA node, so the enable took hundreds of microseconds to follow the bias. The limiter now
+  derives a logic-level enable: a copy of the tail mirror (XNS) pulls node run low once the bias runs,
+  an off lvt PMOS leak and a 50 fF capacitor to VOUT hold run high while it does not, and an inverter
+  drives en, the gate of a 2 um switch, between ground and VOUT. With run low the sense device sits in
+  triode and draws only the leak. In a scratch DC sweep en equals VOUT at every corner, the shunt carries
+  14, 11 and 82 pA at 1.30 V (tt, ss_cold, ff_hot), and a dead tag fed 200 uA keeps en below 0.12 V while
+  the lead capacitor lifts the gate to 0.6 to 0.7 V within 0.5 us.
+- **Clamp spread from the pull-down mirror.** With every mirror unit at w = 1 um and the pull-down at
+  l = 0.15 um, 30 mismatch samples of the clamp at 100 uA spread over 1.666 to 1.917 V at tt (sigma
+  63 mV) and 1.786 to 2.007 V at ss_cold, six samples above 1.95 V. The pull-down mirror (XM7 into the
+  four XM8 units, fed by one PMOS unit) carried most of it, because a short device in weak inversion
+  mismatches by tens of percent. At l = 1 um the spread is 1.720 to 1.848 V at tt, 1.813 to 1.955 V at
+  ss_cold and 1.633 to 1.759 V at ff_hot (sigma 35 to 38 mV, lim_clamp, 30 samples). The lower output
+  conductance costs phase margin (least margin at ss_cold 52.4 to 49.6 degrees). PMOS mirror units at
+  l = 2 um as well took the ss_cold margin to 40.7 degrees, and two units in the idle branch left the
+  spread unchanged (sigma 41 mV), so both were rejected.
+- **Clamp at ss_cold (open).** One of the 30 ss_cold samples settles at 1.955 V, 5 mV above the row. Over
+  those samples VREF itself has a sigma of 12.4 mV and TAP_LIM minus VREF one of 14.2 mV, and each is
+  multiplied by 2.43 at VOUT. The limiter is not trimmed, so the reference's spread reaches the clamp in
+  full, and the nominal clamp at 100 uA is already 1.873 V at ss_cold because of the load regulation
+  (1.755 V at 5 nA).
+- **Clamp bench false state.** An operating point of 100 uA into VOUT from a current source (1 MOhm in
+  parallel, or 11.8 V behind 100 kOhm) settled at 13.5 V or 9.9 V with the shunt gate at zero. A
+  transient from a held 1.70 V settled too slowly, moving about 1 mV in the last 8 us of a 40 us run at
+  ss_cold. lim_clamp therefore holds VOUT with a bench source and bisects to where that source carries
+  no current, which is the settled VOUT of the current-fed node.
+- **Fast rise (open).** With 200 uA ramped into cstore in 1 us (lim_rise, ``make limiter-fast-rise``)
+  VOUT peaks at 2.085 V at tt, 2.156 V at ss_cold and 1.983 V at ff_hot from a 1.50 V start, and at 1.925,
+  2.321 and 1.719 V from a 1.70 V start. The gate rises only through the lead capacitor, which passes
+  about 0.95 of the VOUT step, while the amplifier's pull-up is bounded by the 30 nA tail until the
+  replica lifts it, so VOUT must climb about 0.6 V above the point where the gate idles. The l = 1 um
+  pull-down releases the gate more slowly than the l = 0.15 um one did (2.205 V at ss_cold from 1.70 V).
+  A faster drive on a large error is still to be designed, so limiter_fast_rise stays in the pending list.
+- **Loop bench loads and sweep.** lim_loop had its own seven-resistor string and a single NMOS on icmp, and
+  started at 1 Hz. A case with 1 uF at 10 uA read 0.895 at -87.5 degrees there, above its pole, and was
+  dropped as "below unity", and a supply case with a return ratio of 2e-6 at 179 degrees raised an error.
+  The bench now holds the divider, bias, vref, pg_comp with its trim pins and cstore, and sweeps from
+  1 mHz, a decade below the lowest pole (1 MOhm with 10 uF). ``phase_margin`` reads sign and size only on
+  the low-frequency plateau (phase within 20 degrees of 0 or 180), fails a sweep that starts off it, and
+  reports any loop that stays below unity, of either sign, with its gain margin.
 
 Bench CPU time
 --------------
@@ -204,9 +245,13 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      - 25
      - 27
    * - lim_loop
-     - 7
-     - 10
-     - 4
+     - 44
+     - 34
+     - 26
+   * - lim_clamp (30 samples)
+     - 47
+     - 36
+     - 22
    * - bias_start
      - 2
      - 1
@@ -220,7 +265,11 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      -
      -
 
-The whole run is about 5,600 CPU seconds (93 CPU minutes), under the plan's 180, and the spec check took
+lim_loop and lim_clamp are the user time of ``signoff sim`` for that bench and corner with the divider,
+bias, reference and comparator as loads. ``make limiter-fast-rise`` takes about 7 CPU seconds a corner
+and is not part of CI.
+
+The whole run was about 5,600 CPU seconds (93 CPU minutes), under the plan's 180, and the spec check took
 870 s of wall time on 8 cores.
 
 Loop bench source resistance

@@ -131,3 +131,38 @@ in the README's results table and in ``doc/design_notes.rst``.
      - ``lim_loop`` adds 1 nF, 10 nF and 100 nF (30 cases and one fed from the corner supply), with the
        rectifier's output resistance taken from rect_ratio (about 1 MOhm); least margin 50.3 degrees at
        ss_cold (400 uA, 10 nF).
+   * - T3
+     - lim_loop started at 1 Hz, above the pole of a case with 1 uF at 10 uA, read 0.895 at -87.5 degrees
+       there and dropped the case as below unity; a supply case with a return ratio of 2e-6 at 179 degrees
+       raised an error, so the row had no value.
+     - medium
+     - Sweep from 1 mHz, a decade below the lowest pole (1 MOhm with 10 uF). Sign and size of the loop
+       are read only on the low-frequency plateau, a sweep that starts off it fails, and a loop below
+       unity of either sign is reported with its gain margin.
+     - ``tests/test_measure.py``: a loop whose crossover lies below the sweep start fails, the same loop
+       swept from a decade below its pole gives its margin, a return ratio of -2.2e-6 gives no crossover
+       and 113 dB, known answers that catch a factor of 2 or a swapped sign, both orders of the worst
+       case, and garbled input. ``lim_loop`` (schematic): every no-crossover case is printed with its
+       gain margin.
+   * - T4
+     - lim_loop held its own seven-resistor string and a single NMOS on icmp instead of the divider and
+       the monitor.
+     - medium
+     - The bench instantiates divider, bias, vref, pg_comp with its trim pins and cstore.
+     - ``lim_loop`` (schematic), least margin over 31 cases: 59.8 degrees at tt (1 uA, 1 nF), 49.6 at
+       ss_cold (400 uA, 10 nF), 51.8 at ff_hot (1 uA, 1 nF).
+   * - Minor
+     - The strong-leak enable was four 256 um NMOS gates on ilim, about 4.6 pF on a 15 nA bias node.
+     - low
+     - A copy of the tail mirror senses that the bias runs and drives an inverter, whose logic-level
+       output switches a 2 um device; nothing but one w = 1 um gate is added to ilim.
+     - Scratch DC sweep: shunt 14, 11 and 82 pA at 1.30 V (tt, ss_cold, ff_hot); ``lim_loop`` and
+       ``lim_clamp`` at every corner; ``iq`` at tt, 190.0 nA.
+   * - Minor
+     - limiter_fast_rise was quoted from a block bench that was not in the project.
+     - low
+     - Bench ``benches/lim_rise.spice``: 200 uA ramped into the limiter, divider, bias, vref and cstore in
+       1 us from a held 1.50 V or 1.70 V. It misses 1.95 V, so it runs as a make target and stays in the
+       pending list.
+     - ``make limiter-fast-rise`` (schematic): peak 2.085 V at tt, 2.321 V at ss_cold (from 1.70 V) and
+       1.983 V at ff_hot (from 1.50 V).
