@@ -8,8 +8,13 @@ xshunt vout gnd gate limiter_shunt
 
 * TAIL
 XMB ilim ilim gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks ilim, long for matching at 15 nA
-XMTA tail ilim gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half, copies MB
-XMTB tail ilim gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half, 30 nA together
+* A fast VOUT rise couples into kick, so the tail grows before the replica acts, and a large
+* error steers it to the pull-up. Near balance the extra tail current is common to both sides.
+XMTA tail kick gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half, copies MB
+XMTB tail kick gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half, 30 nA together
+XRK kick ilim gnd sky130_fd_pr__res_high_po w=0.35 l=2154 $ 2 MOhm, 1 us with XCK, so the kick lasts through a 1 us RF rise
+XCK kick vout sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, kick follows 0.94 of a VOUT step
+CCKW vout gnd 0.05p $ estimated bottom-plate load
 XMR tail out gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica, 1/20 of the shunt, sized to feed the strong leak
 
 * INPUT PAIR
