@@ -151,28 +151,35 @@ Limiter
   l = 0.15 um, 30 mismatch samples of the clamp at 100 uA spread over 1.666 to 1.917 V at tt (sigma
   63 mV) and 1.786 to 2.007 V at ss_cold, six samples above 1.95 V. The pull-down mirror (XM7 into the
   four XM8 units, fed by one PMOS unit) carried most of it, because a short device in weak inversion
-  mismatches by tens of percent. At l = 1 um the spread is 1.720 to 1.848 V at tt, 1.813 to 1.955 V at
-  ss_cold and 1.633 to 1.759 V at ff_hot (sigma 35 to 38 mV, lim_clamp, 30 samples). The lower output
-  conductance costs phase margin (least margin at ss_cold 52.4 to 49.6 degrees). PMOS mirror units at
-  l = 2 um as well took the ss_cold margin to 40.7 degrees, and two units in the idle branch left the
-  spread unchanged (sigma 41 mV), so both were rejected.
-- **Clamp at ss_cold (open).** One of the 30 ss_cold samples settles at 1.955 V, 5 mV above the row. Over
-  those samples VREF itself has a sigma of 12.4 mV and TAP_LIM minus VREF one of 14.2 mV, and each is
-  multiplied by 2.43 at VOUT. The limiter is not trimmed, so the reference's spread reaches the clamp in
-  full, and the nominal clamp at 100 uA is already 1.873 V at ss_cold because of the load regulation
-  (1.755 V at 5 nA).
+  mismatches by tens of percent. At l = 1 um the spread at ss_cold fell to 1.813 to 1.955 V (sigma
+  38 mV). The lower output conductance costs phase margin (least margin at ss_cold 52.4 to 49.6 degrees).
+  PMOS mirror units at l = 2 um as well took the ss_cold margin to 40.7 degrees, and two units in the
+  idle branch left the spread unchanged (sigma 41 mV), so both were rejected.
+- **Clamp at ss_cold (open).** In the lim_clamp run of this revision (30 samples, schematic) the clamp
+  at 100 uA lies between 1.696 and 1.848 V at tt, 1.779 and 1.953 V at ss_cold, and 1.622 and 1.766 V at
+  ff_hot, so one ss_cold sample is 3 mV above the row. A run of the same bench that also printed VREF
+  gave, over its 30 ss_cold samples, a sigma of 12.4 mV for VREF and of 14.2 mV for TAP_LIM minus VREF,
+  each multiplied by 2.43 at VOUT. The limiter is not
+  trimmed, so the reference's spread reaches the clamp in full, and the nominal clamp at 100 uA is already
+  1.873 V at ss_cold because of the load regulation (1.755 V at 5 nA).
 - **Clamp bench false state.** An operating point of 100 uA into VOUT from a current source (1 MOhm in
   parallel, or 11.8 V behind 100 kOhm) settled at 13.5 V or 9.9 V with the shunt gate at zero. A
   transient from a held 1.70 V settled too slowly, moving about 1 mV in the last 8 us of a 40 us run at
   ss_cold. lim_clamp therefore holds VOUT with a bench source and bisects to where that source carries
   no current, which is the settled VOUT of the current-fed node.
 - **Fast rise (open).** With 200 uA ramped into cstore in 1 us (lim_rise, ``make limiter-fast-rise``)
-  VOUT peaks at 2.085 V at tt, 2.156 V at ss_cold and 1.983 V at ff_hot from a 1.50 V start, and at 1.925,
-  2.321 and 1.719 V from a 1.70 V start. The gate rises only through the lead capacitor, which passes
-  about 0.95 of the VOUT step, while the amplifier's pull-up is bounded by the 30 nA tail until the
-  replica lifts it, so VOUT must climb about 0.6 V above the point where the gate idles. The l = 1 um
-  pull-down releases the gate more slowly than the l = 0.15 um one did (2.205 V at ss_cold from 1.70 V).
-  A faster drive on a large error is still to be designed, so limiter_fast_rise stays in the pending list.
+  VOUT peaked at 2.085 V at tt, 2.156 V at ss_cold and 1.983 V at ff_hot from a 1.50 V start, and at
+  1.925, 2.321 and 1.719 V from a 1.70 V start. The gate rose only through the lead capacitor, which passes
+  about 0.94 of the VOUT step, while the amplifier's pull-up was bounded by the 30 nA tail until the
+  replica lifted it, so VOUT had to climb about 0.6 V above the point where the gate idles. The tail
+  mirror now takes its gate from a node (kick) tied to ilim through 2 MOhm and to VOUT through 0.5 pF.
+  A fast rise lifts kick, the tail grows exponentially, and the large error steers it to the pull-up,
+  while near balance the extra current is common to both sides and leaves the loop almost unchanged.
+  The peaks are now 1.955 V at tt (from 1.50 V), 2.140 V at ss_cold (from 1.70 V) and 1.892 V at ff_hot
+  (from 1.50 V). The kicked tail devices are long (l = 4 um) and reach their square-law ceiling of a
+  few microamps, so a further step needs a drive that is off at idle. A gate-side kick from a PMOS
+  diode and 0.5 pF to ground was tried first and gained only 20 mV, because it needs a full VSG of VOUT
+  step before it conducts. limiter_fast_rise stays in the pending list.
 - **Loop bench loads and sweep.** lim_loop had its own seven-resistor string and a single NMOS on icmp, and
   started at 1 Hz. A case with 1 uF at 10 uA read 0.895 at -87.5 degrees there, above its pole, and was
   dropped as "below unity", and a supply case with a return ratio of 2e-6 at 179 degrees raised an error.
@@ -245,13 +252,13 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      - 25
      - 27
    * - lim_loop
-     - 44
+     - 29
      - 34
-     - 26
+     - 25
    * - lim_clamp (30 samples)
-     - 47
-     - 36
-     - 22
+     - 33
+     - 31
+     - 18
    * - bias_start
      - 2
      - 1
@@ -266,7 +273,7 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      -
 
 lim_loop and lim_clamp are the user time of ``signoff sim`` for that bench and corner with the divider,
-bias, reference and comparator as loads. ``make limiter-fast-rise`` takes about 7 CPU seconds a corner
+bias, reference and comparator as loads. ``make limiter-fast-rise`` takes about 7 CPU seconds a corner (two transients)
 and is not part of CI.
 
 The whole run was about 5,600 CPU seconds (93 CPU minutes), under the plan's 180, and the spec check took

@@ -149,8 +149,8 @@ in the README's results table and in ``doc/design_notes.rst``.
        the monitor.
      - medium
      - The bench instantiates divider, bias, vref, pg_comp with its trim pins and cstore.
-     - ``lim_loop`` (schematic), least margin over 31 cases: 59.8 degrees at tt (1 uA, 1 nF), 49.6 at
-       ss_cold (400 uA, 10 nF), 51.8 at ff_hot (1 uA, 1 nF).
+     - ``lim_loop`` (schematic), least margin over 31 cases: 61.3 degrees at tt (1 uA, 1 nF), 49.4 at
+       ss_cold (400 uA, 10 nF), 52.6 at ff_hot (1 uA, 1 nF).
    * - Minor
      - The strong-leak enable was four 256 um NMOS gates on ilim, about 4.6 pF on a 15 nA bias node.
      - low
@@ -162,7 +162,7 @@ in the README's results table and in ``doc/design_notes.rst``.
      - limiter_fast_rise was quoted from a block bench that was not in the project.
      - low
      - Bench ``benches/lim_rise.spice``: 200 uA ramped into the limiter, divider, bias, vref and cstore in
-       1 us from a held 1.50 V or 1.70 V. It misses 1.95 V, so it runs as a make target and stays in the
-       pending list.
-     - ``make limiter-fast-rise`` (schematic): peak 2.085 V at tt, 2.321 V at ss_cold (from 1.70 V) and
-       1.983 V at ff_hot (from 1.50 V).
+       1 us from a held 1.50 V or 1.70 V. A tail kicked by the VOUT rise drives the gate faster on a large
+       error. It still misses 1.95 V, so it runs as a make target and stays in the pending list.
+     - ``make limiter-fast-rise`` (schematic): peak 1.955 V at tt (2.085 V before the kick), 2.140 V at
+       ss_cold (2.321 V) and 1.892 V at ff_hot (1.983 V).

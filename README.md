@@ -36,7 +36,7 @@ there. Rows with mismatch give the range over 30 fixed-seed samples.
 | pg_low: highest PG/VOUT below the trip | ≤ 0.1 | 8.4e-5 | 1.3e-3 | 3.9e-4 | pg_range | met |
 | pg_high: lowest PG/VOUT above the trip | ≥ 0.9 | 0.999 | 0.999 | 0.999 | pg_range | met |
 | iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 190.0 | | | iq | met |
-| limiter_phase_margin: least of 31 cases | ≥ 45° | 59.8 | 49.6 | 51.8 | lim_loop | met |
+| limiter_phase_margin: least of 31 cases | ≥ 45° | 61.3 | 49.4 | 52.6 | lim_loop | met |
 | bias_startup: bias after a 10 ms ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start | met |
 | model_agreement | ≤ 8 % | | | | model | the model is not built yet |
 
@@ -50,7 +50,7 @@ Rows of the project's own configuration, from the second review of the plan:
 | pg_fast_rise: PG/VOUT on fast rises to 1.05 and 1.15 V | ≤ 0.1 | 9.5e-7 | 1.9e-6 | 6.0e-7 | pg_range |
 | bias_start_dc: bias after a 10 s ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow |
 | bias_restart: bias after a sag to 0.3 V | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow |
-| limiter_clamp: settled VOUT at 100 uA, 30 samples | ≤ 1.95 V | 1.720 to 1.848 | 1.813 to 1.955 (one sample over) | 1.633 to 1.759 | lim_clamp |
+| limiter_clamp: settled VOUT at 100 uA, 30 samples | ≤ 1.95 V | 1.696 to 1.848 | 1.779 to 1.953 (one sample over) | 1.622 to 1.766 | lim_clamp |
 | gate_parity: forward over reverse charge, one PMOS stage | ≥ 1 | 4.22 | | | rect_stage |
 | conversion_m14 (printed budget) | ≥ 6.1 % | 9.68 | 3.93 | 11.56 | rect_match |
 | conversion_m10 (printed budget) | ≥ 8.4 % | 11.13 | 9.88 | 6.55 | rect_match |
@@ -58,7 +58,7 @@ Rows of the project's own configuration, from the second review of the plan:
 The three open corner rows come from the rectifier, which is short of current at ss_cold (-14 dBm) and
 ff_hot (-10 dBm). Three recorded attempts are in `doc/design_notes.rst`; `signoff/pending` gives each
 open item with its reason. The iq, lim_loop and lim_clamp figures come from `signoff sim` of those benches
-at each corner, after the limiter's enable and pull-down mirror changed. limiter_clamp misses at ss_cold,
+at each corner, after the limiter's enable, pull-down mirror and tail changed. limiter_clamp misses at ss_cold,
 where the reference's spread reaches the untrimmed clamp.
 
 ## Ports of `bukwell`
@@ -82,7 +82,7 @@ where the reference's spread reaches the untrimmed clamp.
 | vref | `cells/vref.spice` | diode-connected nfet_01v8 under res_high_po, fed the PTAT current |
 | divider | `cells/divider.spice` | 36 MΩ res_high_po string with 16 power-good sub-taps and TAP_LIM, MIM bypass; written by `model/bukwell/divider.py` from the trim table |
 | pg_comp | `cells/pg_comp.spice` | 4-level trim tree, comparator with switched-finger hysteresis, gain stage, ready delay that holds PG low until VREF has settled |
-| limiter | `cells/limiter.spice` | one-stage amplifier with a tail that follows a replica of the shunt current, lead capacitor, gate leaks whose strong part is switched by a logic-level enable once the bias runs, nfet_01v8 shunt |
+| limiter | `cells/limiter.spice` | one-stage amplifier with a tail that follows a replica of the shunt current and grows on a fast VOUT rise, lead capacitor, gate leaks whose strong part is switched by a logic-level enable once the bias runs, nfet_01v8 shunt |
 | bukwell, monitor | `cells/bukwell.spice` | tops that wire the leaves; never listed to signoff |
 
 ## Sign-off
