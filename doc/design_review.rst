@@ -157,7 +157,8 @@ in the README's results table and in ``doc/design_notes.rst``.
      - A copy of the tail mirror senses that the bias runs and drives an inverter, whose logic-level
        output switches a 2 um device; nothing but one w = 1 um gate is added to ilim.
      - Scratch DC sweep: shunt 14, 11 and 82 pA at 1.30 V (tt, ss_cold, ff_hot); ``lim_loop`` and
-       ``lim_clamp`` at every corner; ``iq`` at tt, 190.0 nA.
+       ``lim_clamp`` at every corner; ``iq`` at tt, 190.0 nA; ``rect_step`` at tt and ss_cold, fade_margin
+       616 and 591 mV. A scratch dead tag fed 200 uA keeps en below 0.12 V at every corner.
    * - Minor
      - limiter_fast_rise was quoted from a block bench that was not in the project.
      - low
