@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/run.py
 
-.PHONY: all whole venv tables unit gds extract plot signoff test trim-temperature loss crossings clean
+.PHONY: all whole venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise clean
 
 # Whole harvester at -14 dBm into 1 MOhm, typical
 all: whole
@@ -30,6 +30,12 @@ loss: extract
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/crossings.py | tee build/crossings.log
+
+# Limiter peak for 200 uA ramped in over 1 us, at every corner
+limiter-fast-rise: extract
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "$$corner:"; BUKWELL_CORNER=$$corner $(RUN) lim_rise || exit 1; \
+	done
 
 tables: venv
 	PYTHONPATH=model $(PYTHON) -m bukwell.tables --out build/tables

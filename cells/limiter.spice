@@ -8,8 +8,13 @@ xshunt vout gnd gate limiter_shunt
 
 * TAIL
 XMB ilim ilim gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks ilim, long for matching at 15 nA
-XMTA tail ilim gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half, copies MB
-XMTB tail ilim gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half, 30 nA together
+* A fast VOUT rise couples into kick, so the tail grows before the replica acts, and a large
+* error steers it to the pull-up. Near balance the extra tail current is common to both sides.
+XMTA tail kick gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half, copies MB
+XMTB tail kick gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail half, 30 nA together
+XRK kick ilim gnd sky130_fd_pr__res_high_po w=0.35 l=2154 $ 2 MOhm, 1 us with XCK, so the kick lasts through a 1 us RF rise
+XCK kick vout sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, kick follows 0.94 of a VOUT step
+CCKW vout gnd 0.05p $ estimated bottom-plate load
 XMR tail out gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica, 1/20 of the shunt, sized to feed the strong leak
 
 * INPUT PAIR
@@ -18,8 +23,9 @@ XM2 d2 vref tail gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * MIRRORS
 * Every mirror is built from w=1 units so that narrow-width effects cancel in the 4:1 ratios.
-* The short pull-down (gds/ID 1.5 /V) and the leaks set the gate conductance. The PMOS stay
-* at l=1, because at l=0.5 their off leakage matched the idle pull-down at ff_hot.
+* The pull-down's output conductance and the leaks set the gate conductance. The PMOS stay
+* at l=1, because at l=0.5 their off leakage matched the idle pull-down at ff_hot, and at l=2
+* their gain takes the margin at 400 uA, ss_cold, below 45 degrees.
 XM3A d1 d1 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for 0.9 V headroom, unit 1 of 4
 XM3B d1 d1 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 2
 XM3C d1 d1 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 3
@@ -33,28 +39,35 @@ XM4B d2 d2 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XM4C d2 d2 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 3
 XM4D d2 d2 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 4
 XM6 d6 d2 vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit keeps the idle branch at 7.5 nA
-XM7 d6 d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down mirror input
-XM8A out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the full tail current, gds/ID 1.5, unit 1 of 4
-XM8B out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 2
-XM8C out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 3
-XM8D out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 4
+XM7 d6 d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down mirror input, l=1 for matching, since l=0.15 set most of the clamp spread
+XM8A out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the full tail current, unit 1 of 4
+XM8B out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 2
+XM8C out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 3
+XM8D out d6 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 4
 
 * LEAD
 XCL out vout sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pF, about ten times the shunt gate
 CCLW vout gnd 0.24p $ estimated bottom-plate load
 
 * LEAKS
-* The weak stack alone discharges the gate of a dead tag. The strong leak is enabled by ilim,
+* The weak stack alone discharges the gate of a dead tag. The strong leak is switched by en,
 * so it adds the gate conductance the loop needs only once the bias runs.
 XLK1 out out lk gnd sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode leak, draws nothing with the gate low
 XLK2 lk out gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked, the l=20 bin fails at ss near zero bias
 * The enable must never limit the strong leak. A limited leak lets the replica in the tail
 * raise the gate faster than the leak can follow, so the gate latches high for a held VOUT.
 XLS out out ls gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong leak, about 1/180 of the shunt, for phase margin at 400 uA
-XLEA ls ilim gnd gnd sky130_fd_pr__nfet_01v8 w=256 l=0.5 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ enable, quarter 1 of 4, wide so it never limits the leak at 400 uA, ss_cold
-XLEB ls ilim gnd gnd sky130_fd_pr__nfet_01v8 w=256 l=0.5 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ quarter 2
-XLEC ls ilim gnd gnd sky130_fd_pr__nfet_01v8 w=256 l=0.5 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ quarter 3
-XLED ls ilim gnd gnd sky130_fd_pr__nfet_01v8 w=256 l=0.5 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ quarter 4
+XLE ls en gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch, under 1 mV at 400 uA with its gate at VOUT
+
+* ENABLE
+* run is pulled low by a copy of the bias current and held at VOUT by a leak while the bias is off.
+* Once run is low the sense device sits in triode and draws only that leak.
+XNS run ilim gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies MB, 15 nA against a leak of at most 30 pA
+XPR run vout vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-state leak sets run high with no bias
+XCR run vout sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, run follows a fast VOUT edge so a dead tag keeps the leak off
+CCRW vout gnd 5f $ estimated bottom-plate load
+XIP en run vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter, long to bound the crowbar current on a slow run edge
+XIN en run gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 .ends limiter_amp
 
 .subckt limiter_shunt vout gnd gate
