@@ -26,6 +26,7 @@ RECT_CYCLES = 4000
 WHOLE_CYCLES = 8000
 P0_CYCLES = 8000  # within 6 mV of the settled clamp at tt (12,000-cycle run)
 WINDOW = 200
+SAG_LEVELS = (0.3, 0.5, 0.7, 0.92, 0.97)
 LOOP_CASES = 31  # five shunt currents by six storage capacitors, and VOUT fed from vdd
 
 
@@ -236,6 +237,37 @@ def iq(setting):
     figure("i_na", 1e9 * float(np.trapezoid(current[late], t[late]) / (t[-1] - settle)))
 
 
+def pg_sag(setting):
+    untrimmed, code = production_code(setting)
+    rise, fall = corner_trips(setting, code, untrimmed)
+    figure("rise_v", rise)
+    figure("fall_v", fall)
+    edge, fall_at, dwell, wait, settle = 20e-6, 50e-6, 100e-6, 800e-6, 50e-6
+    returned = fall_at + edge + dwell
+    ramp = returned + edge + wait
+    end = ramp + edge + 400e-6
+    lows, highs = [], []
+    for level in SAG_LEVELS:
+        params = dict(trim_params(code), vhigh=rise + 0.020, vsag=level, vheld=rise - 0.010, edge=edge,
+                      t_fall=fall_at, t_return=returned, t_ramp=ramp, t_end=end)
+        data, _ = spice.run(setting, "pg_sag", f"sag_{round(level * 100)}", params, outputs=["sag.txt"])
+        wave = data["sag.txt"]
+        t, vout = wave["time"], wave["v(vout)"]
+        low, high, ready_at = measure.brownout(t, vout, wave["v(pg)"], wave["v(xmon.xpg.ready)"],
+                                               fall_at, returned, ramp, settle)
+        held = vout[(t >= returned + edge) & (t <= ramp)]
+        if np.max(held) > rise - 0.005:
+            raise MeasureError(f"sag to {level} V: VOUT reached {np.max(held):.4f} V while held below the trip")
+        tag = round(level * 100)
+        figure(f"low_{tag}_max_frac", low)
+        figure(f"high_{tag}_min_frac", high)
+        figure(f"ready_{tag}_us", 0.0 if ready_at is None else 1e6 * (ready_at - returned - edge))
+        lows.append(low)
+        highs.append(high)
+    figure("low_max_frac", max(lows))
+    figure("high_min_frac", min(highs))
+
+
 # STEPS
 
 def rect_step(setting):
@@ -295,6 +327,7 @@ BENCHES = {
     "trim_temperature": trim_temperature,
     "pg_range": pg_range,
     "iq": iq,
+    "pg_sag": pg_sag,
     "rect_step": rect_step,
 }
 

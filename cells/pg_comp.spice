@@ -108,18 +108,41 @@ XGAINN above icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 XCLEAR above waiting gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds above low before the bias starts
 
 * READY DELAY
-* A copy of the bias current charges XCDELAY to the trip of DETN, about 320 us at tt.
-* VREF settles from the same current, so the ratio tracks. unbiased goes high and
-* discharges XCDELAY while the bias is off: XCUNB lifts it on a fast rise, LEAK on a
-* slow collapse.
+* A copy of the bias current charges XCDELAY to the trip of DETN, about 320 us at tt, and VREF
+* settles from the same current. Either hold or unbiased empties XCDELAY again.
 XCHARGE delay pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror unit, 3.75 nA into XCDELAY
 XCDELAY delay gnd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: 3.75 nA reaches the detector in about 315 us, well after VREF settles
 XRESET delay unbiased gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges 3.2 pF in a few us
+XREARM delay hold gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 3.2 pF within the stretch once VOUT is back
+XDETP counting pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA detector load
+XDETN counting delay gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near 0.42 V on delay
+
+* BIAS LOSS
+* unbiased goes high while the bias is off: XCUNB lifts it on a fast rise, LEAK on a slow collapse.
 XSINKU unbiased icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, holds unbiased low
 XLEAK unbiased vout vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off; its leakage lifts unbiased once SINKU stops, far below 3.75 nA
 XCUNB unbiased vout sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts unbiased on a fast rise before SINKU has current
-XDETP counting pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA detector load
-XDETN counting delay gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near 0.42 V on delay
+
+* BROWN-OUT COMPARATOR
+* VREF against sub-tap t0 asserts low below about 0.95 V (tt), where VREF is still regulated and
+* which is about 40 mV under the code-0 rising threshold, because that carries half the hysteresis.
+XBOTAP bo_tap t0 bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
+XBOREF bo_ref vref bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
+XBOTAIL bo_tail icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA tail
+XBOLTAP bo_tap bo_tap vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror; lvt for headroom at 0.9 V
+XBOLREF bo_ref bo_tap vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror; lvt for headroom at 0.9 V
+XBOUTP0 low bo_ref vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units outrun BOUTN at balance
+XBOUTP1 low bo_ref vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit
+XBOUTN low icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA pull-down
+
+* STRETCH
+* low empties XCSTRETCH, and hold then stays high for about 30 us after VOUT returns, so that XREARM
+* empties XCDELAY with full gate drive even after a sag too deep for low to do it.
+XCHSTRETCH stretch pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA
+XCSTRETCH stretch gnd sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF, small enough for low to empty at 0.4 V
+XRSTRETCH stretch low gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to work in a sag to 0.4 V
+XHOLDP hold pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA detector load
+XHOLDN hold stretch gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near 0.42 V on stretch
 
 * LOGIC
 * ready = NOR(counting, unbiased); long devices limit the crowbar current while counting ramps.
@@ -137,6 +160,10 @@ XNANDN1 pg_bar above nand_stack gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2
 XNANDN2 nand_stack ready gnd gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
 XOUTP pg pg_bar vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output drive
 XOUTN pg pg_bar gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output drive
+* low and hold clamp PG in a sag too deep for the logic and on the way back, while the bias
+* restarts and its mirrors are still weak.
+XPGLOW pg low gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to pull down at 0.3 V
+XPGHOLD pg hold gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to pull down at 0.3 V
 * Couple pg_bar to vout so that PG stays low while vout rises fast.
 XCPG pg_bar vout sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF holds pg_bar with VOUT on a fast rise
 .ends pg_comp

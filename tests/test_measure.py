@@ -220,3 +220,91 @@ def test_read_loop_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         measure.read_loop(path)
+
+
+# BROWN-OUT
+
+BEFORE, HELD, RAMP, SETTLE = 50e-6, 170e-6, 990e-6, 50e-6
+
+
+def sag_wave():
+    t = np.arange(0, 1400e-6 + 0.5e-6, 1e-6)
+    vout = np.interp(t, [0, 50e-6, 70e-6, 170e-6, 190e-6, 990e-6, 1010e-6, 1400e-6],
+                     [1.22, 1.22, 0.5, 0.5, 1.19, 1.19, 1.22, 1.22])
+    pg = np.where((t > 60e-6) & (t < 1050e-6), 0.0, vout)
+    ready = np.where((t > 70e-6) & (t < 500e-6), 0.0, vout)
+    return t, vout, pg, ready
+
+
+def at(t, time):
+    return int(np.argmin(abs(t - time)))
+
+
+def test_brownout_known_answer():
+    t, vout, pg, ready = sag_wave()
+    pg[at(t, 300e-6)] = 0.05 * vout[at(t, 300e-6)]
+    pg[at(t, 1380e-6)] = 0.95 * vout[at(t, 1380e-6)]
+    low, high, ready_at = measure.brownout(t, vout, pg, ready, BEFORE, HELD, RAMP, SETTLE)
+    assert low == pytest.approx(0.05, rel=1e-6)
+    assert high == pytest.approx(0.95, rel=1e-6)
+    assert ready_at == pytest.approx(500e-6, abs=1.5e-6)
+
+
+@pytest.mark.parametrize("first,second", [(0.05, 0.08), (0.08, 0.05)])
+def test_brownout_worst_either_order(first, second):
+    t, vout, pg, ready = sag_wave()
+    pg[at(t, 300e-6)] = first * vout[at(t, 300e-6)]
+    pg[at(t, 800e-6)] = second * vout[at(t, 800e-6)]
+    pg[at(t, 1360e-6)] = (1 - first) * vout[at(t, 1360e-6)]
+    pg[at(t, 1390e-6)] = (1 - second) * vout[at(t, 1390e-6)]
+    low, high, _ = measure.brownout(t, vout, pg, ready, BEFORE, HELD, RAMP, SETTLE)
+    assert low == pytest.approx(0.08, rel=1e-6)
+    assert high == pytest.approx(0.92, rel=1e-6)
+
+
+def test_brownout_window_edges():
+    t, vout, pg, ready = sag_wave()
+    pg[at(t, 160e-6)] = vout[at(t, 160e-6)]  # still in the dwell, before the return
+    pg[at(t, 1000e-6)] = vout[at(t, 1000e-6)]  # on the ramp
+    low, high, _ = measure.brownout(t, vout, pg, ready, BEFORE, HELD, RAMP, SETTLE)
+    assert low == 0.0 and high == pytest.approx(1.0)
+    pg[at(t, 175e-6)] = 0.5 * vout[at(t, 175e-6)]  # on the return
+    low, _, _ = measure.brownout(t, vout, pg, ready, BEFORE, HELD, RAMP, SETTLE)
+    assert low == pytest.approx(0.5)
+
+
+def test_brownout_ready_never_fell():
+    t, vout, pg, _ = sag_wave()
+    assert measure.brownout(t, vout, pg, vout.copy(), BEFORE, HELD, RAMP, SETTLE)[2] is None
+
+
+def test_brownout_ready_late_fails():
+    t, vout, pg, ready = sag_wave()
+    ready[(t > 70e-6) & (t < 1000e-6)] = 0.0
+    with pytest.raises(MeasureError, match="ready"):
+        measure.brownout(t, vout, pg, ready, BEFORE, HELD, RAMP, SETTLE)
+
+
+def test_brownout_pg_low_before_sag_fails():
+    t, vout, pg, ready = sag_wave()
+    pg[t < 60e-6] = 0.0
+    with pytest.raises(MeasureError, match="before the sag"):
+        measure.brownout(t, vout, pg, ready, BEFORE, HELD, RAMP, SETTLE)
+
+
+@pytest.mark.parametrize("fault", ["short", "nan", "order", "times", "zero"])
+def test_brownout_bad_input_fails(fault):
+    t, vout, pg, ready = sag_wave()
+    times = (BEFORE, HELD, RAMP, SETTLE)
+    if fault == "short":
+        pg = pg[:-1]
+    elif fault == "nan":
+        vout[400] = np.nan
+    elif fault == "order":
+        t = t[::-1]
+    elif fault == "times":
+        times = (BEFORE, RAMP, HELD, SETTLE)
+    else:
+        vout[400] = 0.0
+    with pytest.raises(MeasureError):
+        measure.brownout(t, vout, pg, ready, *times)

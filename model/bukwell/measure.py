@@ -219,3 +219,30 @@ def largest_step(values):
     if len(values) < 2:
         raise MeasureError("a step needs two values")
     return max(abs(b - a) for a, b in zip(values, values[1:]))
+
+
+# BROWN-OUT
+
+def brownout(t, vout, pg, ready, before, held, ramp, settle):
+    """PG around a brown-out whose storage is held below the trip from `held` until `ramp`.
+
+    Returns the highest PG/VOUT over [held, ramp], the lowest over the last `settle` seconds, and
+    the time at which ready last rose before `ramp` (None when ready never fell).
+    """
+    t, (vout, pg, ready) = _checked(t, vout, pg, ready)
+    if not t[0] < before < held < ramp < t[-1] - settle or settle <= 0:
+        raise MeasureError("brown-out times out of order or outside the waveform")
+    fraction = pg_fraction(vout, pg)
+    if float(np.interp(before, t, fraction)) < 0.9:
+        raise MeasureError(f"PG is not high before the sag at {before:.4g} s")
+    inside = (t >= held) & (t <= ramp)
+    late = t >= t[-1] - settle
+    if not np.any(inside) or not np.any(late):
+        raise MeasureError("brown-out window holds no samples")
+    armed = pg_fraction(vout, ready)
+    if float(np.interp(ramp, t, armed)) < 0.5:
+        raise MeasureError(f"ready is still low when the ramp starts at {ramp:.4g} s")
+    span = (t >= before) & (t <= ramp)
+    rises = np.nonzero((armed[span][:-1] < 0.5) & (armed[span][1:] >= 0.5))[0]
+    ready_at = float(t[span][rises[-1] + 1]) if len(rises) else None
+    return float(np.max(fraction[inside])), float(np.min(fraction[late])), ready_at
