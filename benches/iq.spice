@@ -21,7 +21,7 @@ xtrim vout trim0 trim1 trim2 trim3 trim_pins b0={b0} b1={b1} b2={b2} b3={b3}
 xmon vout 0 pg trim0 trim1 trim2 trim3 monitor
 cpg pg 0 20f
 
-.ic v(pg)={vdd} v(xmon.xpg.above)={vdd} v(xmon.xpg.below)=0
+.ic v(pg)={vdd} v(xmon.xpg.above)={vdd} v(xmon.xpg.ref_drain)={vdd}
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12
 .save v(vout) v(pg) i(vsup)

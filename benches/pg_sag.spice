@@ -28,7 +28,7 @@ cpg pg 0 20f
 
 * PRESETS
 * The state that a rising VOUT leaves above the trip: comparator and PG high.
-.ic v(pg)={vhigh} v(xmon.xpg.above)={vhigh} v(xmon.xpg.below)=0
+.ic v(pg)={vhigh} v(xmon.xpg.above)={vhigh} v(xmon.xpg.ref_drain)={vhigh}
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12

@@ -89,21 +89,33 @@ XSINKP pgate icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 XPDIODE pgate pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror unit; lvt for 0.9 V headroom
 
 * COMPARATOR
-* The output switches the extra input devices onto the losing side, so the trips sit
-* nVt ln(10/4) either side of VREF and the hysteresis is PTAT.
+* Each drain has a diode pair and a cross pair of five units to two, so the latch flips when one
+* side carries 2.5 times the other. The input pair is in weak inversion, so the trips sit
+* nVt ln 2.5 either side of VREF and the hysteresis is PTAT.
 XINTAP tap_drain selected tail gnd sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ weak inversion; 8 um2 for matching
 XINREF ref_drain vref tail gnd sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ weak inversion; 8 um2 for matching
-XEXTAP tap_extra selected tail gnd sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ six fingers to four set the hysteresis
-XEXREF ref_extra vref tail gnd sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ six fingers to four set the hysteresis
-XSWTAP tap_drain above tap_extra gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum width
-XSWREF ref_drain below ref_extra gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum width
-XLOADTAP tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror; lvt for headroom at 0.95 V
-XLOADREF ref_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror; lvt for headroom at 0.95 V
+XDTAP0 tap_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.95 V at ss_cold; L = 8 um keeps VSG near 0.3 V at ff_hot
+XDTAP1 tap_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode unit
+XXTAP0 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit, saturated on the diode's VSG
+XXTAP1 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXTAP2 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXTAP3 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXTAP4 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XDREF0 ref_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.95 V at ss_cold; L = 8 um keeps VSG near 0.3 V at ff_hot
+XDREF1 ref_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode unit
+XXREF0 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit, saturated on the diode's VSG
+XXREF1 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXREF2 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXREF3 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXREF4 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
 * Hold the comparator below the threshold until the ready delay fires.
 XHOLD tap_drain ready vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outruns the 15 nA tail
 
 * GAIN STAGE
-XGAINP above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate keeps tap_drain fast; half the density of LOADTAP
+XGAINP0 above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four load units outrun GAINN down to the falling trip
+XGAINP1 above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain unit
+XGAINP2 above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain unit
+XGAINP3 above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain unit
 XGAINN above icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA pull-down
 XCLEAR above waiting gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds above low before the bias starts
 
@@ -152,8 +164,6 @@ XREADYN1 ready counting gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=
 XREADYN2 ready unbiased gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, long L limits crowbar
 XWAITP waiting ready vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
 XWAITN waiting ready gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
-XBELOWP below above vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-XBELOWN below above gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
 XNANDP1 pg_bar above vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic; L=0.35 keeps leakage low at ff_hot
 XNANDP2 pg_bar ready vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic; L=0.35 keeps leakage low at ff_hot
 XNANDN1 pg_bar above nand_stack gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
