@@ -106,11 +106,6 @@ Power-good comparator
 
 - **ngspice crash.** Any ``.ic`` in a transient with pg_comp made ngspice-45 exit with a segmentation
   fault. ``.option rshunt=1e12`` avoids it, so every bench that holds the monitor sets it.
-- **Cross-coupled loads lost their hysteresis.** With lvt PMOS loads the input hysteresis fell to 7 to
-  17 mV at ff_hot, because the cross devices leave saturation when the lvt threshold is near 0.2 V. With
-  regular PMOS loads it fell to 19 mV at ss_cold and 0.95 V, for lack of headroom. The hysteresis now comes
-  from extra input fingers (six against four) that the output switches onto the losing side, which puts
-  the trips nVt ln(10/4) either side of VREF, so the hysteresis is PTAT.
 - **Logic leakage.** pfet_01v8 at L = 0.15 um leaks 28 nA/um at ff_hot, and pg_comp drew 62 nA there.
   Every logic PMOS is L = 0.35 um.
 - **Ramp lag.** With a 2 ms ramp the untrimmed trip read 7.8 mV high, because the first stage slews about
@@ -122,6 +117,107 @@ Power-good comparator
   tt).
 - **Comparator delay.** The comparator answers a 5 mV overdrive in about 10 us at tt, which is why the
   whole-harvester bench releases the storage for up to 8,000 cycles after its 3,000-cycle hold.
+
+Cross-coupled hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's hysteresis comes from its load. Each input drain carries a diode pair (two units) and a
+cross pair (five units, gates on the other drain), all lvt PMOS of w = 0.42 um, l = 8 um. The latch
+flips when one side carries 2.5 times the other, and the input pair is in weak inversion, so the trips
+sit nVt ln 2.5 either side of VREF. The gain stage has four load units against one 3.75 nA mirror unit,
+so it still outruns its pull-down when the losing diode carries only I/3.5 just before the falling trip.
+Three designs were tried:
+
+1. lvt PMOS loads of the mirror's size (w = 2 um, l = 4 um). The input hysteresis fell to 7 to 17 mV at
+   ff_hot, because the cross devices leave saturation when the diode's VSG is near 0.2 V or below. The
+   other corners were not recorded.
+2. Regular pfet_01v8 loads. The hysteresis fell to 19 mV at ss_cold and 0.95 V, because a regular
+   diode needs about 0.9 V of VSG there and the input pair runs out of headroom. The other corners were
+   not recorded. Both earlier designs were replaced by extra input fingers (six against four) switched
+   onto the losing side by the output.
+3. lvt loads with a narrow, long unit (the present design). At 7.5 nA a unit has a VSG of 0.47 V (tt),
+   0.62 V (ss_cold) and 0.29 V (ff_hot). In pg_ramp runs of the trimmed part the on-side diode sits at
+   0.229 V just before the falling trip at ff_hot (7.7 Vt, so the cross devices stay saturated) and at
+   0.538 V at ss_cold. At 0.95 V, ss_cold, the reference-side drain sits 134 mV above the tail, so the
+   input pair is still saturated and PG stays low (pg_range at ss_cold). pg_trim with 30 samples, schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Trimmed rise (V)
+        - Hysteresis (mV)
+        - Untrimmed sigma (mV)
+      * - tt
+        - 1.186 to 1.214
+        - 83.6 to 112.2
+        - 27.9
+      * - ss_cold
+        - 1.192 to 1.216
+        - 71.2 to 99.9
+        - 28.7
+      * - ff_hot
+        - 1.175 to 1.202
+        - 74.3 to 102.2
+        - 26.9
+
+The hysteresis is no longer quite PTAT. ``make trim-temperature`` (tt, nominal) gives 91.8, 102.0 and
+108.7 mV for code 8 at 0, 27 and 70 C, against 118 mV for a PTAT 102 mV at 70 C, so the half-hysteresis
+at 70 C is about 5 mV short of what VREF's temperature coefficient was set to cancel. The trimmed rise of
+code 8 moves from 1.2129 V at 27 C to 1.2181 V at 0 C and 1.2087 V at 70 C, inside the 12 mV drift line
+of the trim budget, and the lowest sampled rise at ff_hot is 1.175 V. The mismatch of the small load
+units doubles the hysteresis spread (sigma 6 mV against 3 mV with switched fingers).
+
+Because the whole trip scale sits 1.2 % lower at ff_hot, trim_range at ff_hot gives a 395.3 mV span
+(the switched-finger comparator gave 399.9 mV there), and at ss_cold the largest step is 28.83 mV (28.84 mV
+before). The locked trim rows are judged at tt only, where they give 410.5 mV and 27.65 mV.
+
+Brown-out re-arm
+~~~~~~~~~~~~~~~~
+
+With the ready delay armed only by a lost bias, PG latched high after a sag: the bias keeps running at
+0.5 V, VREF follows VOUT down and lags it on the return, while the sub-tap follows VOUT at once. pg_sag
+on the switched-finger pg_comp without the re-arm gave a highest PG/VOUT of about 1.0 below the trip after
+the sags to 0.3, 0.5 and 0.7 V at tt, to 0.3 and 0.5 V at ss_cold, and to 0.5 and 0.7 V at ff_hot
+(0.16 after 0.3 V), schematic.
+
+The delay now re-arms from a second comparator that holds VREF against sub-tap t0. Its output (low) is
+asserted below about 0.95 V at tt, 0.98 V at ss_cold and 0.92 V at ff_hot (a slow scratch ramp from 1.5 V
+to 0.3 V). VREF is then still within 0.8 mV of its value at 1.19 V, and the code-0 rising threshold lies
+about 40 mV higher. In a sag to 0.3 V the logic has about 0.3 V of gate drive, too little to empty the
+3.2 pF delay capacitor (an lvt device of W/L = 2 carries 0.3 nA at ss_cold). low therefore empties a
+150 fF stretch capacitor instead, and its detector (hold) keeps the delay capacitor discharged for about
+30 us after VOUT has returned, with the full supply on the gate. low and hold also clamp PG directly, because
+at 0.3 V the output logic floats: without the clamp PG reached 0.7 V during the return at ss_cold. The bias
+current is not compared with a fraction of its value. A collapsed bias still raises unbiased as before.
+
+pg_sag drives VOUT through 5 kOhm with 20 us edges. PG starts high at 20 mV above the trimmed rising trip,
+VOUT sags to each level for 100 us, returns to 10 mV below the trip for 800 us and then ramps to 20 mV above
+it. The bench fails if ready is still low when the ramp starts. Figures, schematic, nominal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest PG/VOUT held below the trip
+     - Lowest PG/VOUT after the ramp
+     - Ready delay after the return (us)
+   * - tt
+     - 1.8e-3 (sag to 0.3 V)
+     - 0.9997
+     - 316 to 331; none after 0.97 V
+   * - ss_cold
+     - 1.2e-2 (sag to 0.3 V)
+     - 0.9996
+     - 504 to 523
+   * - ff_hot
+     - 3.4e-4 (sag to 0.3 V)
+     - 1.0000
+     - 179 to 185; none after 0.92 and 0.97 V
+
+Where no re-arm occurs the sag stays above the brown-out trip, VREF is regulated and the comparator alone
+keeps PG low. During the 20 us fall PG follows VOUT down until the comparator answers, which is outside
+the judged window.
 
 Limiter
 -------
@@ -184,9 +280,13 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      - 324
      - 318
    * - pg_trim (30 samples)
-     - 305
-     - 319
-     - 359
+     - 325
+     - 364
+     - 307
+   * - pg_sag
+     - 28
+     - 27
+     - 25
    * - trim_range
      - 48
      -
@@ -220,8 +320,10 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      -
      -
 
-The whole run is about 5,600 CPU seconds (93 CPU minutes), under the plan's 180, and the spec check took
-870 s of wall time on 8 cores.
+pg_trim and pg_sag were timed with ``signoff sim`` after the cross-coupled comparator and the brown-out
+re-arm went in; pg_range, trim_range and iq took within 5 s of the figures above there. The whole run is
+about 5,600 CPU seconds (93 CPU minutes) before pg_sag, under the plan's 180, and the spec check took 870 s
+of wall time on 8 cores. pg_sag adds 80 CPU seconds.
 
 Loop bench source resistance
 ----------------------------

@@ -2,7 +2,8 @@ Design review
 =============
 
 The architecture was reviewed before design work by reviewers who worked concrete cases through it by hand.
-A second reading of the plan and the specification added cases S1 to S5. Each finding below names the case
+A second reading of the plan and the specification added cases S1 to S5, and the review of the first build
+added T1 to T14. Each finding below names the case
 that fails, its severity, what we changed and the test or run that now covers it. Figures for these runs are
 in the README's results table and in ``doc/design_notes.rst``.
 
@@ -44,9 +45,9 @@ in the README's results table and in ``doc/design_notes.rst``.
      - The PTAT half-hysteresis moves the rising trip by +7.2 mV at 70 C, which breaks the after-trim budget.
      - high
      - VREF's temperature coefficient cancels the half-hysteresis, so the rising trip is flat.
-     - ``pg_trim`` with 30 samples at tt, ss_cold and ff_hot: rising trip 1.187 to 1.216 V, met at every
-       corner. ``make trim-temperature`` moves the trimmed rise of codes 7 and 8 by at most 4.4 mV
-       between 0, 27 and 70 C.
+     - ``pg_trim`` with 30 samples at tt, ss_cold and ff_hot: rising trip 1.175 to 1.216 V with the
+       cross-coupled comparator, met at every corner. ``make trim-temperature`` moves the trimmed rise of
+       codes 7 and 8 by at most 5.2 mV between 0, 27 and 70 C.
    * - R5
      - A rectifier bench preset inside the hysteresis band leaves the latch metastable and its inverters at
        mid-rail.
@@ -131,3 +132,32 @@ in the README's results table and in ``doc/design_notes.rst``.
      - ``lim_loop`` adds 1 nF, 10 nF and 100 nF (30 cases and one fed from the corner supply), with the
        rectifier's output resistance taken from rect_ratio (about 1 MOhm); least margin 50.3 degrees at
        ss_cold (400 uA, 10 nF).
+   * - T1
+     - VOUT sags to 0.5 V and returns in 20 us to just below the rising trip. The bias keeps running, so
+       the ready delay never re-arms, VREF lags on the return and PG latches high below the trip.
+     - high
+     - A brown-out comparator (VREF against sub-tap t0, asserted below about 0.95 V at tt) empties a small
+       stretch capacitor, which then keeps the ready delay discharged for about 30 us after VOUT is back.
+       The same signals clamp PG while the logic lacks supply.
+     - ``pg_sag`` at every corner (rows sag_pg_low and sag_pg_high), schematic. Without the re-arm PG/VOUT
+       reached about 1.0 after the 0.3 to 0.7 V sags at tt. Now the highest PG/VOUT held below the trip
+       is 1.8e-3 (tt), 1.2e-2 (ss_cold) and 3.4e-4 (ff_hot), and the lowest after the ramp is 0.9996 or
+       more.
+   * - T5
+     - The comparator's hysteresis came from switched input fingers, not from a cross-coupled load.
+     - medium
+     - Diode pair and cross pair of lvt units (w = 0.42 um, l = 8 um, five to two) in the load. The long,
+       narrow unit keeps the diode's VSG at 0.23 V at ff_hot, so the cross pair stays saturated, and
+       leaves 134 mV across the input pair at 0.95 V, ss_cold.
+     - ``pg_trim`` with 30 samples at every corner, schematic: trimmed rise 1.175 to 1.216 V, hysteresis
+       71.2 to 112.2 mV. ``pg_range`` at every corner, ``make trim-temperature`` (code 8 moves -4.2 and
+       +5.2 mV between 27 C and 70 or 0 C). Three designs are recorded in ``doc/design_notes.rst``.
+   * - T12
+     - At ss_cold a sag to 0.90 to 1.00 V escapes a re-arm placed at 0.9 V, and a bench that only checks
+       PG low passes a PG that never returns.
+     - medium
+     - The brown-out comparator trips at about 0.98 V at ss_cold, where VREF is still within 0.4 mV of its value at 1.19 V.
+       pg_sag adds sags to 0.92 and 0.97 V and ramps to 20 mV above the trip after the ready delay,
+       requiring PG high; the bench fails if ready is still low when the ramp starts.
+     - ``pg_sag`` at ss_cold re-arms after both sags (ready 504 to 509 us after the return) and PG/VOUT
+       is at least 0.9996 after the ramp, schematic.

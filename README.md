@@ -17,7 +17,9 @@ a trimmed power-good comparator and a shunt limiter. There is no other supply an
 
 All figures are schematic figures from one `signoff run signoff/bukwell.toml` of this revision (the
 full CI run; nothing is drawn or extracted yet). A figure at ss_cold or ff_hot is given where the row runs
-there. Rows with mismatch give the range over 30 fixed-seed samples.
+there. Rows with mismatch give the range over 30 fixed-seed samples. The monitor rows (pg_trim, trim_range,
+pg_range, iq and pg_sag) come from `signoff sim` runs of those benches after the cross-coupled comparator
+and the brown-out re-arm went in.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -28,14 +30,14 @@ there. Rows with mismatch give the range over 30 fixed-seed samples.
 | vout_m17dbm_1meg (stretch): drift from 1.25 V, -17 dBm | ≥ 0 mV/µs | fails: window 15.7 mV below the hold | | | rect_m17 | printed |
 | main_tt: PG over VOUT, whole harvester, -14 dBm | ≥ 0.9 | 1.00 (VOUT 1.293 V, 4.2 % efficiency) | | | whole | met |
 | main: the same at every corner | ≥ 0.9 | 1.00 | 0.00 (VOUT 1.133 V) | 1.00 | whole | open at ss_cold |
-| pg_rise_trimmed | 1.16 to 1.24 V | 1.187 to 1.213 | 1.188 to 1.216 | 1.188 to 1.213 | pg_trim | met |
-| pg_hysteresis | 60 to 160 mV | 99.6 to 111.1 | 87.9 to 96.4 | 114.4 to 129.6 | pg_trim | met |
-| pg_untrimmed_sigma (printed) | none | 29.1 mV | 30.0 mV | 28.1 mV | pg_trim | printed |
-| trim_span | ≥ 400 mV | 411.0 | | | trim_range | met |
-| trim_step | ≤ 28 mV | 27.67 | | | trim_range | met |
-| pg_low: highest PG/VOUT below the trip | ≤ 0.1 | 8.4e-5 | 1.3e-3 | 3.9e-4 | pg_range | met |
-| pg_high: lowest PG/VOUT above the trip | ≥ 0.9 | 0.999 | 0.999 | 0.999 | pg_range | met |
-| iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 189.9 | | | iq | met |
+| pg_rise_trimmed | 1.16 to 1.24 V | 1.186 to 1.214 | 1.192 to 1.216 | 1.175 to 1.202 | pg_trim | met |
+| pg_hysteresis | 60 to 160 mV | 83.6 to 112.2 | 71.2 to 99.9 | 74.3 to 102.2 | pg_trim | met |
+| pg_untrimmed_sigma (printed) | none | 27.9 mV | 28.7 mV | 26.9 mV | pg_trim | printed |
+| trim_span | ≥ 400 mV | 410.5 | | | trim_range | met |
+| trim_step | ≤ 28 mV | 27.65 | | | trim_range | met |
+| pg_low: highest PG/VOUT below the trip | ≤ 0.1 | 7.4e-5 | 8.0e-5 | 1.6e-5 | pg_range | met |
+| pg_high: lowest PG/VOUT above the trip | ≥ 0.9 | 0.999 | 0.998 | 1.000 | pg_range | met |
+| iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 197.2 | | | iq | met |
 | limiter_phase_margin: least of 31 cases | ≥ 45° | 68.9 | 50.3 | 64.9 | lim_loop | met |
 | bias_startup: bias after a 10 ms ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start | met |
 | model_agreement | ≤ 8 % | | | | model | the model is not built yet |
@@ -47,7 +49,9 @@ Rows of the project's own configuration, from the second review of the plan:
 | step_peak: peak VOUT, -14 to 0 dBm and dead tag at 0 dBm | ≤ 1.95 V | 1.599 | 1.582 | 1.518 | rect_step |
 | fade_margin: least VOUT above the falling trip, 0 to -14 dBm | ≥ 0 mV | 616 | 591 | 453 | rect_step |
 | fade_pg: PG/VOUT through the fade | ≥ 0.9 | 1.000 | 1.000 | 1.000 | rect_step |
-| pg_fast_rise: PG/VOUT on fast rises to 1.05 and 1.15 V | ≤ 0.1 | 9.5e-7 | 1.9e-6 | 6.0e-7 | pg_range |
+| pg_fast_rise: PG/VOUT on fast rises to 1.05 and 1.15 V | ≤ 0.1 | 2.4e-6 | 2.0e-5 | 6.0e-6 | pg_range |
+| sag_pg_low: PG/VOUT held below the trip after sags to 0.3 to 0.97 V | ≤ 0.1 | 1.8e-3 | 1.2e-2 | 3.4e-4 | pg_sag |
+| sag_pg_high: PG/VOUT after the ramp above the trip that follows | ≥ 0.9 | 0.9997 | 0.9996 | 1.000 | pg_sag |
 | bias_start_dc: bias after a 10 s ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow |
 | bias_restart: bias after a sag to 0.3 V | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow |
 | gate_parity: forward over reverse charge, one PMOS stage | ≥ 1 | 4.22 | | | rect_stage |
@@ -78,7 +82,7 @@ open item with its reason.
 | bias | `cells/bias.spice` | cascoded beta multiplier in weak inversion with res_high_po, a start-up that works at DC, mirrors for vref, pg_comp and limiter |
 | vref | `cells/vref.spice` | diode-connected nfet_01v8 under res_high_po, fed the PTAT current |
 | divider | `cells/divider.spice` | 36 MΩ res_high_po string with 16 power-good sub-taps and TAP_LIM, MIM bypass; written by `model/bukwell/divider.py` from the trim table |
-| pg_comp | `cells/pg_comp.spice` | 4-level trim tree, comparator with switched-finger hysteresis, gain stage, ready delay that holds PG low until VREF has settled |
+| pg_comp | `cells/pg_comp.spice` | 4-level trim tree, comparator with a cross-coupled load (diode pair and cross pair), gain stage, ready delay that holds PG low until VREF has settled and re-arms on a brown-out |
 | limiter | `cells/limiter.spice` | one-stage amplifier with a tail that follows a replica of the shunt current, lead capacitor, nfet_01v8 shunt |
 | bukwell, monitor | `cells/bukwell.spice` | tops that wire the leaves; never listed to signoff |
 
