@@ -91,17 +91,17 @@ XPDIODE pgate pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.2
 * COMPARATOR
 * Each drain has a diode pair and a cross pair of five units to two, so the latch flips when one
 * side carries 2.5 times the other. The input pair is in weak inversion, so the trips sit
-* nVt ln 2.5 either side of VREF and the hysteresis is PTAT.
+* nVt ln 2.5 either side of VREF and the hysteresis is close to PTAT.
 XINTAP tap_drain selected tail gnd sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ weak inversion; 8 um2 for matching
 XINREF ref_drain vref tail gnd sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ weak inversion; 8 um2 for matching
-XDTAP0 tap_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.95 V at ss_cold; L = 8 um keeps VSG near 0.3 V at ff_hot
+XDTAP0 tap_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.95 V at ss_cold; narrow and long for 0.23 V of VSG at ff_hot
 XDTAP1 tap_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode unit
 XXTAP0 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit, saturated on the diode's VSG
 XXTAP1 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
 XXTAP2 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
 XXTAP3 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
 XXTAP4 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
-XDREF0 ref_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.95 V at ss_cold; L = 8 um keeps VSG near 0.3 V at ff_hot
+XDREF0 ref_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.95 V at ss_cold; narrow and long for 0.23 V of VSG at ff_hot
 XDREF1 ref_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode unit
 XXREF0 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit, saturated on the diode's VSG
 XXREF1 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
@@ -136,8 +136,8 @@ XLEAK unbiased vout vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.2
 XCUNB unbiased vout sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts unbiased on a fast rise before SINKU has current
 
 * BROWN-OUT COMPARATOR
-* VREF against sub-tap t0 asserts low below about 0.95 V (tt), where VREF is still regulated and
-* which is about 40 mV under the code-0 rising threshold, because that carries half the hysteresis.
+* VREF against sub-tap t0 asserts low below about 0.95 V at tt. VREF is still regulated there, and
+* the code-0 rising trip lies about 40 mV higher because it carries half the hysteresis.
 XBOTAP bo_tap t0 bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
 XBOREF bo_ref vref bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
 XBOTAIL bo_tail icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA tail

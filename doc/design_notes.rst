@@ -136,10 +136,11 @@ Three designs were tried:
    not recorded. Both earlier designs were replaced by extra input fingers (six against four) switched
    onto the losing side by the output.
 3. lvt loads with a narrow, long unit (the present design). At 7.5 nA a unit has a VSG of 0.47 V (tt),
-   0.62 V (ss_cold) and 0.29 V (ff_hot). In pg_ramp runs of the trimmed part the on-side diode sits at
-   0.229 V just before the falling trip at ff_hot (7.7 Vt, so the cross devices stay saturated) and at
-   0.538 V at ss_cold. At 0.95 V, ss_cold, the reference-side drain sits 134 mV above the tail, so the
-   input pair is still saturated and PG stays low (pg_range at ss_cold). pg_trim with 30 samples, schematic:
+   0.62 V (ss_cold) and 0.29 V (ff_hot) in a scratch operating point. In a copy of pg_ramp that saves the
+   comparator's drains, the on-side diode of the trimmed part sits at 0.229 V just before the falling
+   trip at ff_hot (7.7 Vt, so the cross devices stay saturated) and at 0.538 V at ss_cold. At 0.95 V,
+   ss_cold, the reference-side drain sits 134 mV above the tail, so the input pair is still saturated and
+   PG stays low (pg_range at ss_cold). pg_trim with 30 samples, schematic:
 
    .. list-table::
       :header-rows: 1
@@ -188,8 +189,10 @@ about 40 mV higher. In a sag to 0.3 V the logic has about 0.3 V of gate drive, t
 3.2 pF delay capacitor (an lvt device of W/L = 2 carries 0.3 nA at ss_cold). low therefore empties a
 150 fF stretch capacitor instead, and its detector (hold) keeps the delay capacitor discharged for about
 30 us after VOUT has returned, with the full supply on the gate. low and hold also clamp PG directly, because
-at 0.3 V the output logic floats: without the clamp PG reached 0.7 V during the return at ss_cold. The bias
-current is not compared with a fraction of its value. A collapsed bias still raises unbiased as before.
+at 0.3 V the output logic floats. Without the clamp PG followed VOUT up to 0.7 V during the return from
+0.3 V at tt, and reached 0.28 of VOUT at ss_cold. Of the two triggers that the plan allows we use VREF's
+regulation, and the bias current is not compared with a fraction of its nominal value. A collapsed bias
+still raises unbiased and empties the delay as before.
 
 pg_sag drives VOUT through 5 kOhm with 20 us edges. PG starts high at 20 mV above the trimmed rising trip,
 VOUT sags to each level for 100 us, returns to 10 mV below the trip for 800 us and then ramps to 20 mV above
@@ -205,7 +208,7 @@ it. The bench fails if ready is still low when the ramp starts. Figures, schemat
    * - tt
      - 1.8e-3 (sag to 0.3 V)
      - 0.9997
-     - 316 to 331; none after 0.97 V
+     - 316 to 331 (no re-arm at 0.97 V)
    * - ss_cold
      - 1.2e-2 (sag to 0.3 V)
      - 0.9996
@@ -213,7 +216,7 @@ it. The bench fails if ready is still low when the ramp starts. Figures, schemat
    * - ff_hot
      - 3.4e-4 (sag to 0.3 V)
      - 1.0000
-     - 179 to 185; none after 0.92 and 0.97 V
+     - 179 to 185 (no re-arm at 0.92 and 0.97 V)
 
 Where no re-arm occurs the sag stays above the brown-out trip, VREF is regulated and the comparator alone
 keeps PG low. During the 20 us fall PG follows VOUT down until the comparator answers, which is outside
