@@ -222,6 +222,11 @@ Where no re-arm occurs the sag stays above the brown-out trip, VREF is regulated
 keeps PG low. During the 20 us fall PG follows VOUT down until the comparator answers, which is outside
 the judged window.
 
+A shorter dwell of 10 us (scratch copy of the deck) still re-arms the delay after sags to 0.3 and 0.5 V at
+tt and ss_cold. At ss_cold the return from 0.3 V then starts with PG at 67 mV on a 0.30 V supply (0.22 of
+VOUT), because the lvt clamps have only 0.2 to 0.3 V of gate drive and PG has not finished falling from
+the 20 us fall. PG is below 1 mV from 84 us on.
+
 Limiter
 -------
 
