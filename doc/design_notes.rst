@@ -227,6 +227,10 @@ tt and ss_cold. At ss_cold the return from 0.3 V then starts with PG at 67 mV on
 VOUT), because the lvt clamps have only 0.2 to 0.3 V of gate drive and PG has not finished falling from
 the 20 us fall. PG is below 1 mV from 84 us on.
 
+The rows carry no mismatch samples. A ``signoff sim`` of pg_sag with six samples a corner, through a
+configuration that adds samples to the two rows, met both at every corner: the highest PG/VOUT held
+below the trip was 0.037 (ss_cold) and the lowest after the ramp 0.9995 (tt), schematic.
+
 Limiter
 -------
 
