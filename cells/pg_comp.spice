@@ -12,67 +12,68 @@ XTRIMP3 trim_bar3 trim3 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.121
 XTRIMN3 trim_bar3 trim3 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input, minimum size
 
 * TRIM TREE
-* trim0 switches the level next to the taps, trim3 the last level.
-XTG1_0N level1_0 trim_bar0 t0 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_0P level1_0 trim0 t0 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_1N level1_0 trim0 t1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_1P level1_0 trim_bar0 t1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_2N level1_1 trim_bar0 t2 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_2P level1_1 trim0 t2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_3N level1_1 trim0 t3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_3P level1_1 trim_bar0 t3 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_4N level1_2 trim_bar0 t4 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_4P level1_2 trim0 t4 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_5N level1_2 trim0 t5 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_5P level1_2 trim_bar0 t5 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_6N level1_3 trim_bar0 t6 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_6P level1_3 trim0 t6 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_7N level1_3 trim0 t7 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_7P level1_3 trim_bar0 t7 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_8N level1_4 trim_bar0 t8 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_8P level1_4 trim0 t8 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_9N level1_4 trim0 t9 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_9P level1_4 trim_bar0 t9 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_10N level1_5 trim_bar0 t10 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_10P level1_5 trim0 t10 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_11N level1_5 trim0 t11 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_11P level1_5 trim_bar0 t11 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_12N level1_6 trim_bar0 t12 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_12P level1_6 trim0 t12 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_13N level1_6 trim0 t13 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_13P level1_6 trim_bar0 t13 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_14N level1_7 trim_bar0 t14 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_14P level1_7 trim0 t14 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_15N level1_7 trim0 t15 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG1_15P level1_7 trim_bar0 t15 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_0N level2_0 trim_bar1 level1_0 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_0P level2_0 trim1 level1_0 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_1N level2_0 trim1 level1_1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_1P level2_0 trim_bar1 level1_1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_2N level2_1 trim_bar1 level1_2 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_2P level2_1 trim1 level1_2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_3N level2_1 trim1 level1_3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_3P level2_1 trim_bar1 level1_3 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_4N level2_2 trim_bar1 level1_4 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_4P level2_2 trim1 level1_4 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_5N level2_2 trim1 level1_5 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_5P level2_2 trim_bar1 level1_5 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_6N level2_3 trim_bar1 level1_6 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_6P level2_3 trim1 level1_6 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_7N level2_3 trim1 level1_7 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG2_7P level2_3 trim_bar1 level1_7 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG3_0N level3_0 trim_bar2 level2_0 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG3_0P level3_0 trim2 level2_0 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG3_1N level3_0 trim2 level2_1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG3_1P level3_0 trim_bar2 level2_1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG3_2N level3_1 trim_bar2 level2_2 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG3_2P level3_1 trim2 level2_2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG3_3N level3_1 trim2 level2_3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG3_3P level3_1 trim_bar2 level2_3 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG4_0N selected trim_bar3 level3_0 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG4_0P selected trim3 level3_0 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG4_1N selected trim3 level3_1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
-XTG4_1P selected trim_bar3 level3_1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only; L=0.5 keeps leakage under 0.3 mV at 70 C
+* trim0 switches the level next to the taps, trim3 the last level. Every switch carries only
+* the comparator's gate, so it is minimum width; L = 0.5 um keeps its leakage error under 0.3 mV at 70 C.
+XTG1_0N level1_0 trim_bar0 t0 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_0P level1_0 trim0 t0 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_1N level1_0 trim0 t1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_1P level1_0 trim_bar0 t1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_2N level1_1 trim_bar0 t2 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_2P level1_1 trim0 t2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_3N level1_1 trim0 t3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_3P level1_1 trim_bar0 t3 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_4N level1_2 trim_bar0 t4 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_4P level1_2 trim0 t4 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_5N level1_2 trim0 t5 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_5P level1_2 trim_bar0 t5 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_6N level1_3 trim_bar0 t6 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_6P level1_3 trim0 t6 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_7N level1_3 trim0 t7 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_7P level1_3 trim_bar0 t7 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_8N level1_4 trim_bar0 t8 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_8P level1_4 trim0 t8 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_9N level1_4 trim0 t9 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_9P level1_4 trim_bar0 t9 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_10N level1_5 trim_bar0 t10 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_10P level1_5 trim0 t10 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_11N level1_5 trim0 t11 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_11P level1_5 trim_bar0 t11 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_12N level1_6 trim_bar0 t12 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_12P level1_6 trim0 t12 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_13N level1_6 trim0 t13 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_13P level1_6 trim_bar0 t13 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_14N level1_7 trim_bar0 t14 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_14P level1_7 trim0 t14 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_15N level1_7 trim0 t15 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG1_15P level1_7 trim_bar0 t15 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_0N level2_0 trim_bar1 level1_0 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_0P level2_0 trim1 level1_0 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_1N level2_0 trim1 level1_1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_1P level2_0 trim_bar1 level1_1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_2N level2_1 trim_bar1 level1_2 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_2P level2_1 trim1 level1_2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_3N level2_1 trim1 level1_3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_3P level2_1 trim_bar1 level1_3 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_4N level2_2 trim_bar1 level1_4 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_4P level2_2 trim1 level1_4 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_5N level2_2 trim1 level1_5 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_5P level2_2 trim_bar1 level1_5 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_6N level2_3 trim_bar1 level1_6 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_6P level2_3 trim1 level1_6 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_7N level2_3 trim1 level1_7 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG2_7P level2_3 trim_bar1 level1_7 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG3_0N level3_0 trim_bar2 level2_0 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG3_0P level3_0 trim2 level2_0 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG3_1N level3_0 trim2 level2_1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG3_1P level3_0 trim_bar2 level2_1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG3_2N level3_1 trim_bar2 level2_2 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG3_2P level3_1 trim2 level2_2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG3_3N level3_1 trim2 level2_3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG3_3P level3_1 trim_bar2 level2_3 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG4_0N selected trim_bar3 level3_0 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG4_0P selected trim3 level3_0 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG4_1N selected trim3 level3_1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
+XTG4_1P selected trim_bar3 level3_1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage
 
 * BIAS
 * One unit (nfet_01v8_lvt, w=1 l=4) carries 3.75 nA of the 15 nA into icmp.
@@ -88,39 +89,72 @@ XSINKP pgate icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 XPDIODE pgate pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror unit; lvt for 0.9 V headroom
 
 * COMPARATOR
-* Positive feedback from the output switches the extra input devices onto the losing
-* side, so the trips sit nVt*ln(10/4) either side of VREF and the hysteresis is PTAT.
-* Cross-coupled PMOS loads were dropped: lvt loads lose saturation at ff_hot and
-* regular ones lack headroom at 0.95 V, ss_cold.
+* Each drain has a diode pair and a cross pair of five units to two, so the latch flips when one
+* side carries 2.5 times the other. The input pair is in weak inversion, so the trips sit
+* nVt ln 2.5 either side of VREF and the hysteresis is close to PTAT.
 XINTAP tap_drain selected tail gnd sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ weak inversion; 8 um2 for matching
 XINREF ref_drain vref tail gnd sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ weak inversion; 8 um2 for matching
-XEXTAP tap_extra selected tail gnd sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ six fingers to four set the hysteresis
-XEXREF ref_extra vref tail gnd sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ six fingers to four set the hysteresis
-XSWTAP tap_drain above tap_extra gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum width
-XSWREF ref_drain below ref_extra gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum width
-XLOADTAP tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror; lvt for headroom at 0.95 V
-XLOADREF ref_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror; lvt for headroom at 0.95 V
+XDTAP0 tap_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.95 V at ss_cold; narrow and long for 0.23 V of VSG at ff_hot
+XDTAP1 tap_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode unit
+XXTAP0 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit, saturated on the diode's VSG
+XXTAP1 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXTAP2 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXTAP3 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXTAP4 tap_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XDREF0 ref_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt for 0.95 V at ss_cold; narrow and long for 0.23 V of VSG at ff_hot
+XDREF1 ref_drain ref_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode unit
+XXREF0 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit, saturated on the diode's VSG
+XXREF1 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXREF2 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXREF3 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
+XXREF4 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
 * Hold the comparator below the threshold until the ready delay fires.
 XHOLD tap_drain ready vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outruns the 15 nA tail
 
 * GAIN STAGE
-XGAINP above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate keeps tap_drain fast; half the density of LOADTAP
+XGAINP0 above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four load units outrun GAINN down to the falling trip
+XGAINP1 above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain unit
+XGAINP2 above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain unit
+XGAINP3 above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain unit
 XGAINN above icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA pull-down
 XCLEAR above waiting gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds above low before the bias starts
 
 * READY DELAY
-* A copy of the bias current charges XCDELAY to the trip of DETN, about 320 us at tt.
-* VREF settles from the same current, so the ratio tracks. unbiased goes high and
-* discharges XCDELAY while the bias is off: XCUNB lifts it on a fast rise, LEAK on a
-* slow collapse.
+* A copy of the bias current charges XCDELAY to the trip of DETN, about 320 us at tt, and VREF
+* settles from the same current. Either hold or unbiased empties XCDELAY again.
 XCHARGE delay pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror unit, 3.75 nA into XCDELAY
 XCDELAY delay gnd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: 3.75 nA reaches the detector in about 315 us, well after VREF settles
 XRESET delay unbiased gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges 3.2 pF in a few us
+XREARM delay hold gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 3.2 pF within the stretch once VOUT is back
+XDETP counting pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA detector load
+XDETN counting delay gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near 0.42 V on delay
+
+* BIAS LOSS
+* unbiased goes high while the bias is off: XCUNB lifts it on a fast rise, LEAK on a slow collapse.
 XSINKU unbiased icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, holds unbiased low
 XLEAK unbiased vout vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off; its leakage lifts unbiased once SINKU stops, far below 3.75 nA
 XCUNB unbiased vout sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts unbiased on a fast rise before SINKU has current
-XDETP counting pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA detector load
-XDETN counting delay gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near 0.42 V on delay
+
+* BROWN-OUT COMPARATOR
+* VREF against sub-tap t0 asserts low below about 0.95 V at tt. VREF is still regulated there, and
+* the code-0 rising trip lies about 40 mV higher because it carries half the hysteresis.
+XBOTAP bo_tap t0 bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
+XBOREF bo_ref vref bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
+XBOTAIL bo_tail icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA tail
+XBOLTAP bo_tap bo_tap vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror; lvt for headroom at 0.9 V
+XBOLREF bo_ref bo_tap vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror; lvt for headroom at 0.9 V
+XBOUTP0 low bo_ref vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units outrun BOUTN at balance
+XBOUTP1 low bo_ref vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit
+XBOUTN low icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA pull-down
+
+* STRETCH
+* low empties XCSTRETCH, and hold then stays high for about 30 us after VOUT returns, so that XREARM
+* empties XCDELAY with full gate drive even after a sag too deep for low to do it.
+XCHSTRETCH stretch pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA
+XCSTRETCH stretch gnd sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF, small enough for low to empty at 0.4 V
+XRSTRETCH stretch low gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to work in a sag to 0.4 V
+XHOLDP hold pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA detector load
+XHOLDN hold stretch gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near 0.42 V on stretch
 
 * LOGIC
 * ready = NOR(counting, unbiased); long devices limit the crowbar current while counting ramps.
@@ -130,14 +164,16 @@ XREADYN1 ready counting gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=
 XREADYN2 ready unbiased gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, long L limits crowbar
 XWAITP waiting ready vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
 XWAITN waiting ready gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
-XBELOWP below above vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-XBELOWN below above gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
 XNANDP1 pg_bar above vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic; L=0.35 keeps leakage low at ff_hot
 XNANDP2 pg_bar ready vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic; L=0.35 keeps leakage low at ff_hot
 XNANDN1 pg_bar above nand_stack gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
 XNANDN2 nand_stack ready gnd gnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
 XOUTP pg pg_bar vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output drive
 XOUTN pg pg_bar gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output drive
+* low and hold clamp PG in a sag too deep for the logic and on the way back, while the bias
+* restarts and its mirrors are still weak.
+XPGLOW pg low gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to pull down at 0.3 V
+XPGHOLD pg hold gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to pull down at 0.3 V
 * Couple pg_bar to vout so that PG stays low while vout rises fast.
 XCPG pg_bar vout sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF holds pg_bar with VOUT on a fast rise
 .ends pg_comp
