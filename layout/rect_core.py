@@ -26,7 +26,7 @@ DEVICES = {
     "pfet_l015_nf4": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.15 nf 4"),
     "pfet_l015_nf8": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.15 nf 8"),
     "mim_12": ("sky130_fd_pr__cap_mim_m3_1", "w 12 l 12"),
-    "mim_10": ("sky130_fd_pr__cap_mim_m3_1", "w 10 l 10"),
+    "mim_14": ("sky130_fd_pr__cap_mim_m3_1", "w 14 l 14"),
 }
 STAGES = ["nfet_l030"] * 3 + ["pfet_l040", "pfet_l030", "pfet_l025", "pfet_l020", "pfet_l018", "pfet_l018",
                               "pfet_l015", "pfet_l015_nf4", "pfet_l015_nf8"]
@@ -235,14 +235,17 @@ def draw(cells):
             via2(top, x, bus - 0.35)
 
     # PUMP CAPACITORS
-    cap_top = None
+    # The RF bus clears the tallest plate, so each odd plate reaches it through a stub of the same length.
+    feeds = []
+    cap_top = 0.0
     for k in range(1, 12):
         x = column[k - 1]
-        cap = cells["mim_12" if k % 2 else "mim_10"]
+        cap = cells["mim_12" if k % 2 else "mim_14"]
         metal3 = max(shapes(cap, "met3"), key=lambda box: box[1][0] - box[0][0])
         plate = max(shapes(cap, "met4"), key=lambda box: box[1][0] - box[0][0])
         y = CAP_BOTTOM - metal3[0][1]
         top.add(gdstk.Reference(cap, (x, y)))
+        cap_top = max(cap_top, y + plate[1][1])
         spine = x + SPINE
         if not plate[0][0] + 0.5 < SPINE < plate[1][0] - 0.5:
             sys.exit(f"capacitor {k}: the stage node riser misses the top plate")
@@ -251,15 +254,16 @@ def draw(cells):
             track(k, spine)
         if k % 2:
             rect(top, "met3", spine - 0.25, UPPER - 0.25, spine + 0.25, CAP_BOTTOM + 0.5)
-            cap_top = y + plate[1][1]
-            rf = (x + (plate[0][0] + plate[1][0]) / 2, cap_top)
-            rect(top, "met4", rf[0] - 1.0, rf[1] - 0.5, rf[0] + 1.0, rf[1] + BUS_GAP)
+            feeds.append((x + (plate[0][0] + plate[1][0]) / 2, y + plate[1][1]))
         else:
             rect(top, "met3", spine - 0.25, UPPER - 0.25, spine + 0.25, CAP_BOTTOM - CAP_CLEAR)
             via3(top, spine, CAP_BOTTOM - CAP_CLEAR - 0.25)
             rect(top, "met4", spine - 0.5, CAP_BOTTOM - CAP_CLEAR - 0.5, spine + 0.5, y + plate[0][1] + 0.5)
             rect(top, "met3", x + GROUND - 0.5, GND_BUS[1] - 0.5, x + GROUND + 0.5, CAP_BOTTOM + 0.5)
         label(top, "met3", f"n{k}", spine, TRACK_Y - 0.5)
+
+    for middle, plate_top in feeds:
+        rect(top, "met4", middle - 1.0, plate_top - 0.5, middle + 1.0, cap_top + BUS_GAP)
 
     # GATE TRACKS
     for node, (low, high) in track_ends.items():
