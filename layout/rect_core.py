@@ -39,11 +39,13 @@ SPINE = 3.0        # stage node riser, right of its device
 JOG = 4.0          # stage node from the drain level down to the next source level
 UPPER = 1.0        # drain bars
 LOWER = -1.5       # source bars
+NMOS_RISER = 1.0   # NMOS gate riser, left of its device
 GROUND = -3.0      # even capacitor ground riser, left of its device
-TRACK_Y = 5.0
-TRACK_PITCH = 0.8
+TRACK_Y = 6.0
+TRACK_PITCH = 1.6  # a grounded shield runs midway between tracks
+SHIELD_WIDTH = 0.3
 STUB_Y = 4.5       # stage 4 gate to ground, below the tracks
-CAP_BOTTOM = 11.8
+CAP_BOTTOM = 16.6
 CAP_CLEAR = 1.4    # even capacitor's node riser below its plate (capm.11, capm.2b)
 BUS_GAP = 1.7
 BUS_WIDTH = 2.5
@@ -70,7 +72,10 @@ def generate():
     script = ["drc off"]
     for name, (kind, parameters) in DEVICES.items():
         # Short fingers get their gate contacts alternately at the top and the bottom, so PMOS take both ends.
-        options = {"nfet": " topc 1 botc 0 viagb 100", "pfet": " topc 1 botc 1 viagr 100"}.get(kind[14:18], "")
+        # PMOS strips keep first metal only on one via, drains at the top and sources at the bottom, and the
+        # well ring only on its lower right side, so that no metal runs beside a strip of the other terminal.
+        options = {"nfet": " topc 1 botc 0 viagb 100",
+                   "pfet": " topc 1 botc 1 viasrc -1 viadrn +1 viagr +40"}.get(kind[14:18], "")
         script += [f"load {name}", "box 0 0 0 0", f"magic::gencell sky130::{kind} dev {parameters}{options}",
                    f"gds write {os.path.join(folder, name)}.gds"]
     script.append("quit -noprompt")
@@ -109,6 +114,7 @@ def terminals(cell):
             found["above" if y0 >= top else "below"].append((x0, y0, x1, y1))
     found["strips"].sort()
     found["edge"] = min(box[0][0] for box in shapes(cell, "tap"))
+    found["middle"] = (bottom + top) / 2
     return found
 
 
@@ -147,6 +153,7 @@ def draw(cells):
     top = gdstk.Cell("rect_core")
     column = [PITCH * k for k in range(12)]
     track_ends = {}
+    bases = {}
 
     def track(node, x):
         low, high = track_ends.get(node, (x, x))
@@ -159,7 +166,7 @@ def draw(cells):
         device = cells[name]
         found = terminals(device)
         strips = found["strips"]
-        y = -(strips[0][1] + strips[0][2]) / 2
+        y = -found["middle"]
         top.add(gdstk.Reference(device, (x, y)))
         lower, upper = strips[0::2], strips[1::2]
         pmos = "pfet" in name
@@ -168,7 +175,8 @@ def draw(cells):
             """Via from a strip to second metal, taken on to the bar at the given level."""
             spot = min(max(level, y + strip[1] + 0.16), y + strip[2] - 0.16)
             via1(top, x + strip[0], spot)
-            rect(top, "met2", x + strip[0] - 0.13, spot, x + strip[0] + 0.13, level)
+            if abs(spot - level) > 0.001:
+                rect(top, "met2", x + strip[0] - 0.13, spot, x + strip[0] + 0.13, level)
 
         # node k-1: a PMOS ties its well ring to the source bar; stage 1 ties its source to the substrate ring
         if k == 1:
@@ -186,13 +194,16 @@ def draw(cells):
             rect(top, "met2", incoming, LOWER - 0.16, end, LOWER + 0.16)
 
         # node k, out to the next stage through a jog beside the node riser
+        # An NMOS drain leaves level with its contact, so that it stays clear of the gate pad above.
+        drain = UPPER if pmos else y + upper[0][2] - 0.16
+        bases[k] = drain
         for strip in upper:
-            land(strip, UPPER)
+            land(strip, drain)
         jog = x + (PITCH / 2 if k == 12 else JOG)
-        rect(top, "met2", x + upper[0][0], UPPER - 0.16, jog, UPPER + 0.16)
+        rect(top, "met2", x + upper[0][0], drain - 0.16, jog, drain + 0.16)
         if k < 12:
-            via2(top, x + SPINE, UPPER)
-            rect(top, "met2", jog - 0.16, LOWER - 0.16, jog + 0.16, UPPER + 0.16)
+            via2(top, x + SPINE, drain)
+            rect(top, "met2", jog - 0.16, LOWER - 0.16, jog + 0.16, drain + 0.16)
         incoming = jog
 
         # gate bars over the gate contacts, joined beside the device
@@ -205,10 +216,10 @@ def draw(cells):
             bar_y = y + found["above"][0][1] + 0.15
             rect(top, "met1", riser - 0.13, y + found["below"][0][3] - 0.3, riser + 0.13, bar_y)
         else:
-            riser = x
+            riser = x - NMOS_RISER
             bar_y = y + found["above"][0][1] + 0.15
             pad = found["above"][0]
-            rect(top, "met1", x + pad[0], y + pad[1], x + pad[2], y + pad[1] + 0.3)
+            rect(top, "met1", riser - 0.13, y + pad[1], x + pad[2], y + pad[1] + 0.3)
         gate = GATES[k - 1]
         if gate == 12:
             tap = x + upper[-1][0]
@@ -236,6 +247,7 @@ def draw(cells):
 
     # PUMP CAPACITORS
     cap_top = None
+    shields = [TRACK_Y + TRACK_PITCH * (level - 0.5) for level in range(max(TRACKS.values()) + 2)]
     for k in range(1, 12):
         x = column[k - 1]
         cap = cells["mim_12" if k % 2 else "mim_10"]
@@ -250,21 +262,27 @@ def draw(cells):
             via2(top, spine, TRACK_Y + TRACK_PITCH * TRACKS[k])
             track(k, spine)
         if k % 2:
-            rect(top, "met3", spine - 0.25, UPPER - 0.25, spine + 0.25, CAP_BOTTOM + 0.5)
+            rect(top, "met3", spine - 0.25, bases[k] - 0.25, spine + 0.25, CAP_BOTTOM + 0.5)
             cap_top = y + plate[1][1]
             rf = (x + (plate[0][0] + plate[1][0]) / 2, cap_top)
             rect(top, "met4", rf[0] - 1.0, rf[1] - 0.5, rf[0] + 1.0, rf[1] + BUS_GAP)
         else:
-            rect(top, "met3", spine - 0.25, UPPER - 0.25, spine + 0.25, CAP_BOTTOM - CAP_CLEAR)
+            rect(top, "met3", spine - 0.25, bases[k] - 0.25, spine + 0.25, CAP_BOTTOM - CAP_CLEAR)
             via3(top, spine, CAP_BOTTOM - CAP_CLEAR - 0.25)
             rect(top, "met4", spine - 0.5, CAP_BOTTOM - CAP_CLEAR - 0.5, spine + 0.5, y + plate[0][1] + 0.5)
             rect(top, "met3", x + GROUND - 0.5, GND_BUS[1] - 0.5, x + GROUND + 0.5, CAP_BOTTOM + 0.5)
+            for level in shields:
+                via2(top, x + GROUND, level)
         label(top, "met3", f"n{k}", spine, TRACK_Y - 0.5)
 
     # GATE TRACKS
     for node, (low, high) in track_ends.items():
         level = TRACK_Y + TRACK_PITCH * TRACKS[node]
         rect(top, "met2", low - 0.3, level - 0.16, high + 0.3, level + 0.16)
+
+    # TRACK SHIELDS
+    for level in shields:
+        rect(top, "met2", column[0] - PITCH / 2, level - SHIELD_WIDTH / 2, column[-1], level + SHIELD_WIDTH / 2)
 
     # BUSES AND PORTS
     left, right = column[0] - PITCH / 2, column[-1] + PITCH / 2
