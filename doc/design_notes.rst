@@ -287,7 +287,10 @@ RF bus on metal 4 above the capacitors and the ground bus on metal 3 below the d
 the same orientation. Each PMOS has its own n-well and guard ring, and the ring is tied to the source
 bar, so the well sits on node k-1. Drains take the inner strips and run to the next stage on metal 2.
 Each stage node rises on metal 3 into its capacitor and meets its gate track on metal 2, and the six odd
-capacitors hang from the RF bus on stubs of the same length. The NMOS guard rings are the only substrate
+capacitors hang from the RF bus on stubs of the same length. The gate tracks sit at a 1.6 um pitch with a
+grounded metal 2 shield between every two of them, tied to each even capacitor's ground riser. PMOS strips
+carry first metal only over their one via (drains at the top, sources at the bottom), and the well ring
+only on its lower right side, where the source bar ties it. The NMOS guard rings are the only substrate
 taps, and they are on gnd. The ports rf, vout and gnd and the nodes n1 to n11 are labelled on metal in
 the top cell. The schematic lost its estimated wire loads (CWRF and CW1 to CW11) when the layout passed
 LVS, because the extraction now carries them.
@@ -308,6 +311,16 @@ Failures met while drawing:
   sat 0.65 um below the grounded bottom plate, which broke capm.2b_a in the kit's deck (1.2 um from a
   bottom plate to other metal 3) and capm.11 in Magic (1.34 um from capm). It now sits 1.4 um below the
   plate.
+- **Coupling between stage nodes.** The first extraction put 3 to 6 fF between gate tracks at a 0.8 um
+  pitch (n1-n4, n2-n5, n3-n6, n2-n4, n3-n5), 2 to 4 fF between neighbours across each device and 11 fF
+  from n11 to vout, 70 fF node to node in all. At ss_cold the devices run in weak inversion, so a few
+  millivolts coupled onto a compensating gate cost the core a third of its output there. The tracks now
+  run at twice the pitch with grounded shields between them, the PMOS strips keep their first metal only
+  over the via, the well ring's metal stops below the drain bar, and the NMOS gate risers sit 1 um left of
+  the device, clear of the drain. The extraction of the same ``signoff run`` now gives 29 fF node to node,
+  no gate track pair above 0.3 fF, and at most 2 fF between neighbours except n11-vout (6.2 fF, most of it
+  inside the eight-finger XM12). The shields add 7 to 16 fF to gnd on n1 to n7. The run on the previous
+  wiring gave 2.15 mV/us at tt and a window mean 11.5 mV below the hold at ss_cold.
 - **Port on a loose piece.** The vout pin stayed at the old drain level after the drain bars moved, so
   its label named a separate piece and LVS reported vout short of a gate and a drain. The pin now sits
   on the drain bar.
@@ -324,22 +337,22 @@ Figures of ``signoff run signoff/rect_core.toml`` on the extracted core:
    * - LVS, netgen
      - match (12 transistors, 11 MIM capacitors, 14 nets)
    * - Area
-     - 6,817 um2 (192 um by 35.5 um)
+     - 7,739 um2 (192 um by 40.3 um)
    * - Wiring capacitance (rect_core.wiring_fF)
-     - 346 fF
+     - 385 fF
    * - Fault missing_via (node 7's via2 left out)
      - caught by LVS
 
-The extraction puts 20.4 fF from rf to gnd, against the 30 fF that CWRF estimated, and a further 13.8 fF
+The extraction puts 20.5 fF from rf to gnd, against the 30 fF that CWRF estimated, and a further 13.8 fF
 from rf to each odd node, the fringe of the MIM top plate beyond capm, in parallel with each 0.29 pF pump
-capacitor (83 fF in all). The stage nodes carry 10 to 24 fF to gnd, against the 30 fF estimates, and up
-to 11 fF to their neighbours. The small-signal deck ``benches/core_cin.spice`` (bench core_cin, 915 MHz,
-vout held at 1.25 V, no RF drive) gives an rf input capacitance of 266 fF for the extraction
+capacitor (83 fF in all). The stage nodes carry 11 to 37 fF to gnd, against the 30 fF estimates, and up
+to 2 fF to each other, apart from 6.2 fF from n11 to vout. The small-signal deck ``benches/core_cin.spice`` (bench core_cin, 915 MHz,
+vout held at 1.25 V, no RF drive) gives an rf input capacitance of 279 fF for the extraction
 (``signoff sim signoff/rect_core.toml core_cin --corner tt``) and 144 fF for the schematic without wire
 loads (the same with ``--schematic``). Run by hand on the schematic as it stood with its estimates, the
 deck gives 314 fF. The stage-node loads count for most of
 it, because each odd node's capacitance to gnd is in series with its pump capacitor. The L-match was tuned
-on the schematic with its estimates, so the drawn core sees it about 48 fF off, and it has not been tuned
+on the schematic with its estimates, so the drawn core sees it about 35 fF off, and it has not been tuned
 again on the extraction.
 
 core_m14dbm_1meg in the same run, extracted core alone behind the L-match into 1 MOhm and 50 pF:
@@ -351,11 +364,11 @@ core_m14dbm_1meg in the same run, extracted core alone behind the L-match into 1
      - Window mean (V)
      - Drift (mV/us)
    * - tt
-     - 1.2782
-     - 28.53
+     - 1.2700
+     - 20.16
    * - ss_cold
-     - 1.24896, 1.04 mV below the hold, so the row fails
-     - -0.79 (from the run's waveform; the bench reports failure)
+     - 1.24903, 0.97 mV below the hold
+     - -0.87, so the row fails
    * - ff_hot
-     - 1.2703
-     - 20.07
+     - 1.2586
+     - 8.22
