@@ -31,7 +31,7 @@ DEVICES = {
 STAGES = ["nfet_l030"] * 3 + ["pfet_l040", "pfet_l030", "pfet_l025", "pfet_l020", "pfet_l018", "pfet_l018",
                               "pfet_l015", "pfet_l015_nf4", "pfet_l015_nf8"]
 GATES = [4, 5, 6, 0, 1, 2, 3, 4, 5, 6, 7, 12]  # gate node of stage k; 0 is gnd, 12 is vout
-TRACKS = {1: 0, 4: 1, 2: 2, 5: 3, 3: 4, 6: 5, 7: 0}  # gate nodes that run along the stage row
+TRACKS = {1: 0, 7: 0, 4: 1, 3: 2, 2: 3, 5: 4, 6: 5}  # gate nodes that run along the stage row, by level
 
 # FLOOR PLAN (um)
 PITCH = 16.0
@@ -42,10 +42,10 @@ LOWER = -1.5       # source bars
 NMOS_RISER = 1.0   # NMOS gate riser, left of its device
 GROUND = -3.0      # even capacitor ground riser, left of its device
 TRACK_Y = 6.0
-TRACK_PITCH = 1.6  # a grounded shield runs midway between tracks
+SHIELD_PITCH = 0.8  # even track to the grounded shields either side
 SHIELD_WIDTH = 0.3
+ODD_CLEAR = 2.0    # odd track to the nearest shield
 STUB_Y = 4.5       # stage 4 gate to ground, below the tracks
-CAP_BOTTOM = 16.6
 CAP_CLEAR = 1.4    # even capacitor's node riser below its plate (capm.11, capm.2b)
 BUS_GAP = 1.7
 BUS_WIDTH = 2.5
@@ -63,6 +63,26 @@ def layer_map():
 
 
 LAYER, LABEL = layer_map()
+
+
+def track_levels():
+    """Heights of the gate tracks and of their shields, bottom up."""
+    # Even nodes run between grounded shields. Odd nodes run bare and well clear of them, because
+    # capacitance to gnd on an odd node divides the swing that its pump capacitor couples in.
+    heights, shields, y = {}, [], TRACK_Y
+    for level in sorted(set(TRACKS.values())):
+        if min(node for node in TRACKS if TRACKS[node] == level) % 2:
+            heights[level] = y
+            y += ODD_CLEAR
+        else:
+            shields += [y, y + 2 * SHIELD_PITCH]
+            heights[level] = y + SHIELD_PITCH
+            y += 2 * SHIELD_PITCH + ODD_CLEAR
+    return {node: heights[level] for node, level in TRACKS.items()}, shields
+
+
+LEVELS, SHIELDS = track_levels()
+CAP_BOTTOM = SHIELDS[-1] + 1.8
 
 
 def generate():
@@ -231,7 +251,7 @@ def draw(cells):
             rect(top, "met2", x + GROUND, STUB_Y - 0.16, riser, STUB_Y + 0.16)
             via2(top, x + GROUND, STUB_Y)
         else:
-            level = TRACK_Y + TRACK_PITCH * TRACKS[gate]
+            level = LEVELS[gate]
             rect(top, "met1", riser - 0.13, bar_y, riser + 0.13, level)
             via1(top, riser, level)
             track(gate, riser)
@@ -247,7 +267,6 @@ def draw(cells):
 
     # PUMP CAPACITORS
     cap_top = None
-    shields = [TRACK_Y + TRACK_PITCH * (level - 0.5) for level in range(max(TRACKS.values()) + 2)]
     for k in range(1, 12):
         x = column[k - 1]
         cap = cells["mim_12" if k % 2 else "mim_10"]
@@ -259,7 +278,7 @@ def draw(cells):
         if not plate[0][0] + 0.5 < SPINE < plate[1][0] - 0.5:
             sys.exit(f"capacitor {k}: the stage node riser misses the top plate")
         if k in TRACKS:
-            via2(top, spine, TRACK_Y + TRACK_PITCH * TRACKS[k])
+            via2(top, spine, LEVELS[k])
             track(k, spine)
         if k % 2:
             rect(top, "met3", spine - 0.25, bases[k] - 0.25, spine + 0.25, CAP_BOTTOM + 0.5)
@@ -271,17 +290,16 @@ def draw(cells):
             via3(top, spine, CAP_BOTTOM - CAP_CLEAR - 0.25)
             rect(top, "met4", spine - 0.5, CAP_BOTTOM - CAP_CLEAR - 0.5, spine + 0.5, y + plate[0][1] + 0.5)
             rect(top, "met3", x + GROUND - 0.5, GND_BUS[1] - 0.5, x + GROUND + 0.5, CAP_BOTTOM + 0.5)
-            for level in shields:
+            for level in SHIELDS:
                 via2(top, x + GROUND, level)
         label(top, "met3", f"n{k}", spine, TRACK_Y - 0.5)
 
     # GATE TRACKS
     for node, (low, high) in track_ends.items():
-        level = TRACK_Y + TRACK_PITCH * TRACKS[node]
-        rect(top, "met2", low - 0.3, level - 0.16, high + 0.3, level + 0.16)
+        rect(top, "met2", low - 0.3, LEVELS[node] - 0.16, high + 0.3, LEVELS[node] + 0.16)
 
     # TRACK SHIELDS
-    for level in shields:
+    for level in SHIELDS:
         rect(top, "met2", column[0] - PITCH / 2, level - SHIELD_WIDTH / 2, column[-1], level + SHIELD_WIDTH / 2)
 
     # BUSES AND PORTS
