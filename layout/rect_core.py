@@ -31,7 +31,7 @@ DEVICES = {
 STAGES = ["nfet_l030"] * 3 + ["pfet_l040", "pfet_l030", "pfet_l025", "pfet_l020", "pfet_l018", "pfet_l018",
                               "pfet_l015", "pfet_l015_nf4", "pfet_l015_nf8"]
 GATES = [4, 5, 6, 0, 1, 2, 3, 4, 5, 6, 7, 12]  # gate node of stage k; 0 is gnd, 12 is vout
-TRACKS = {1: 0, 7: 0, 4: 1, 3: 2, 2: 3, 5: 4, 6: 5}  # gate nodes that run along the stage row, by level
+TRACKS = {3: 0, 5: 1, 1: 2, 7: 2, 4: 3, 2: 4, 6: 5}  # gate nodes that run along the stage row, by level
 
 # FLOOR PLAN (um)
 PITCH = 16.0
@@ -40,11 +40,12 @@ JOG = 4.0          # stage node from the drain level down to the next source lev
 UPPER = 1.0        # drain bars
 LOWER = -1.5       # source bars
 NMOS_RISER = 1.0   # NMOS gate riser, left of its device
+PMOS_RISER = 1.5   # PMOS gate riser, left of its well tap
 GROUND = -3.0      # even capacitor ground riser, left of its device
 TRACK_Y = 6.0
-SHIELD_PITCH = 0.8  # even track to the grounded shields either side
+TRACK_PITCH = 0.8
 SHIELD_WIDTH = 0.3
-ODD_CLEAR = 2.0    # odd track to the nearest shield
+ODD_CLEAR = 2.0    # top odd track to the shield under the even tracks
 STUB_Y = 4.5       # stage 4 gate to ground, below the tracks
 CAP_CLEAR = 1.4    # even capacitor's node riser below its plate (capm.11, capm.2b)
 BUS_GAP = 1.7
@@ -67,17 +68,19 @@ LAYER, LABEL = layer_map()
 
 def track_levels():
     """Heights of the gate tracks and of their shields, bottom up."""
-    # Even nodes run between grounded shields. Odd nodes run bare and well clear of them, because
-    # capacitance to gnd on an odd node divides the swing that its pump capacitor couples in.
+    # Odd nodes all swing with rf and even nodes all sit still, so only odd-to-even coupling does harm.
+    # The odd tracks run together at the bottom, clear of ground, because capacitance to gnd on an odd
+    # node divides the swing that its pump capacitor couples in. The even tracks run above them between
+    # two grounded shields, the upper one under the odd capacitors' bottom plates.
     heights, shields, y = {}, [], TRACK_Y
     for level in sorted(set(TRACKS.values())):
-        if min(node for node in TRACKS if TRACKS[node] == level) % 2:
-            heights[level] = y
-            y += ODD_CLEAR
-        else:
-            shields += [y, y + 2 * SHIELD_PITCH]
-            heights[level] = y + SHIELD_PITCH
-            y += 2 * SHIELD_PITCH + ODD_CLEAR
+        if not shields and not min(node for node in TRACKS if TRACKS[node] == level) % 2:
+            y += ODD_CLEAR - TRACK_PITCH
+            shields.append(y)
+            y += TRACK_PITCH
+        heights[level] = y
+        y += TRACK_PITCH
+    shields.append(y)
     return {node: heights[level] for node, level in TRACKS.items()}, shields
 
 
@@ -228,7 +231,7 @@ def draw(cells):
 
         # gate bars over the gate contacts, joined beside the device
         if pmos:
-            riser = x + found["edge"] - 0.6
+            riser = x + found["edge"] - PMOS_RISER
             for side, sign in (("above", 1), ("below", -1)):
                 pads = found[side]
                 edge = y + (pads[0][1] if sign > 0 else pads[0][3])
