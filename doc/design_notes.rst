@@ -282,18 +282,18 @@ Rectifier layout
 ----------------
 
 ``layout/rect_core.py`` draws rect_core with gdstk from devices that Magic's sky130 generators make
-(``make gds``). The twelve stages sit in a row at a 16 um pitch, with the pump capacitors above them, the
-RF bus on metal 4 above the capacitors and the ground bus on metal 3 below the devices. Every device has
-the same orientation. Each PMOS has its own n-well and guard ring, and the ring is tied to the source
-bar, so the well sits on node k-1. Drains take the inner strips and run to the next stage on metal 2.
-Each stage node rises on metal 3 into its capacitor and meets its gate track on metal 2, and the six odd
-capacitors hang from the RF bus on stubs of the same length. The gate tracks sit at a 1.6 um pitch with a
-grounded metal 2 shield between every two of them, tied to each even capacitor's ground riser. PMOS strips
-carry first metal only over their one via (drains at the top, sources at the bottom), and the well ring
-only on its lower right side, where the source bar ties it. The NMOS guard rings are the only substrate
-taps, and they are on gnd. The ports rf, vout and gnd and the nodes n1 to n11 are labelled on metal in
-the top cell. The schematic lost its estimated wire loads (CWRF and CW1 to CW11) when the layout passed
-LVS, because the extraction now carries them.
+(``make gds``). The twelve stages sit in a row at a 16 um pitch, with the pump capacitors above them, the RF
+bus on metal 4 above the capacitors and the ground bus on metal 3 below the devices. Every device has the
+same orientation. Each PMOS has its own n-well and guard ring, and the ring is tied to the source bar, so
+the well sits on node k-1. Drains take the inner strips and run to the next stage on metal 2. Each stage
+node rises on metal 3 into its capacitor and meets its gate track on metal 2, and the six odd capacitors
+hang from the RF bus on stubs of the same length. The odd gate tracks run together at the bottom of the
+track band, and the even ones run above them between two grounded metal 2 shields, which are tied to each
+even capacitor's ground riser. PMOS strips carry first metal only over their one via (drains at the top,
+sources at the bottom), and the well ring only on its lower right side, where the source bar ties it. The
+NMOS guard rings are the only substrate taps, and they are on gnd. The ports rf, vout and gnd and the nodes
+n1 to n11 are labelled on metal in the top cell. The schematic lost its estimated wire loads (CWRF and CW1
+to CW11) when the layout passed LVS, because the extraction now carries them.
 
 Failures met while drawing:
 
@@ -311,16 +311,20 @@ Failures met while drawing:
   sat 0.65 um below the grounded bottom plate, which broke capm.2b_a in the kit's deck (1.2 um from a
   bottom plate to other metal 3) and capm.11 in Magic (1.34 um from capm). It now sits 1.4 um below the
   plate.
-- **Coupling between stage nodes.** The first extraction put 3 to 6 fF between gate tracks at a 0.8 um
-  pitch (n1-n4, n2-n5, n3-n6, n2-n4, n3-n5), 2 to 4 fF between neighbours across each device and 11 fF
-  from n11 to vout, 70 fF node to node in all. At ss_cold the devices run in weak inversion, so a few
-  millivolts coupled onto a compensating gate cost the core a third of its output there. The tracks now
-  run at twice the pitch with grounded shields between them, the PMOS strips keep their first metal only
-  over the via, the well ring's metal stops below the drain bar, and the NMOS gate risers sit 1 um left of
-  the device, clear of the drain. The extraction of the same ``signoff run`` now gives 29 fF node to node,
-  no gate track pair above 0.3 fF, and at most 2 fF between neighbours except n11-vout (6.2 fF, most of it
-  inside the eight-finger XM12). The shields add 7 to 16 fF to gnd on n1 to n7. The run on the previous
-  wiring gave 2.15 mV/us at tt and a window mean 11.5 mV below the hold at ss_cold.
+- **Coupling between stage nodes.** The first extraction put 4 to 6 fF between neighbouring gate tracks
+  at a 0.8 um pitch (n1-n4, n2-n5, n3-n6), 2 to 4 fF between the nodes on either side of each device and
+  11 fF from n11 to vout. At ss_cold the devices run in weak inversion, so a few millivolts coupled onto a
+  compensating gate cost the core about a third of its output there. Only coupling between an odd and an
+  even node does harm, because the odd nodes all swing with rf while the even nodes sit still. The odd
+  tracks (n1 and n7, n3, n5) now run together at the bottom of the band, and the even tracks (n4, n2, n6)
+  run between the two shields, 2 um clear of the odd ones. The PMOS strips keep first metal only over
+  their via, the well ring's metal stops below the drain bar, and the gate risers moved away from the well
+  tap (PMOS) and from the drain (NMOS). In the extraction of the run below, the odd-to-even couplings add
+  up to 26 fF against 58 fF before. The largest are n11-vout (6.1 fF) and n10-n11 (2.0 fF), and none of
+  the rest exceeds 1.5 fF. About 0.8 fF of each neighbour pair and 0.5 fF of each PMOS gate-to-source
+  pair lie inside the generated device. The odd-to-odd and even-to-even couplings rose from 12 to 20 fF.
+  A grounded shield beside every track was dropped, because it put 7 to 16 fF more to gnd on the odd
+  nodes, and that divides their pump swing.
 - **Port on a loose piece.** The vout pin stayed at the old drain level after the drain bars moved, so
   its label named a separate piece and LVS reported vout short of a gate and a drain. The pin now sits
   on the drain bar.
@@ -337,23 +341,22 @@ Figures of ``signoff run signoff/rect_core.toml`` on the extracted core:
    * - LVS, netgen
      - match (12 transistors, 11 MIM capacitors, 14 nets)
    * - Area
-     - 7,739 um2 (192 um by 40.3 um)
+     - 7,355 um2 (192 um by 38.3 um)
    * - Wiring capacitance (rect_core.wiring_fF)
-     - 385 fF
+     - 347 fF
    * - Fault missing_via (node 7's via2 left out)
      - caught by LVS
 
 The extraction puts 20.5 fF from rf to gnd, against the 30 fF that CWRF estimated, and a further 13.8 fF
 from rf to each odd node, the fringe of the MIM top plate beyond capm, in parallel with each 0.29 pF pump
-capacitor (83 fF in all). The stage nodes carry 11 to 37 fF to gnd, against the 30 fF estimates, and up
-to 2 fF to each other, apart from 6.2 fF from n11 to vout. The small-signal deck ``benches/core_cin.spice`` (bench core_cin, 915 MHz,
-vout held at 1.25 V, no RF drive) gives an rf input capacitance of 279 fF for the extraction
+capacitor (83 fF in all). The stage nodes carry 11 to 30 fF to gnd, against the 30 fF estimates. The
+small-signal deck ``benches/core_cin.spice`` (bench core_cin, 915 MHz, vout held at 1.25 V, no RF drive)
+gives an rf input capacitance of 254 fF for the extraction
 (``signoff sim signoff/rect_core.toml core_cin --corner tt``) and 144 fF for the schematic without wire
-loads (the same with ``--schematic``). Run by hand on the schematic as it stood with its estimates, the
-deck gives 314 fF. The stage-node loads count for most of
-it, because each odd node's capacitance to gnd is in series with its pump capacitor. The L-match was tuned
-on the schematic with its estimates, so the drawn core sees it about 35 fF off, and it has not been tuned
-again on the extraction.
+loads (the same with ``--schematic``). Run by hand on the schematic as it stood with its estimates, the deck
+gives 314 fF. The stage-node loads count for most of it, because each odd node's capacitance to gnd is in
+series with its pump capacitor. The L-match was tuned on the schematic with its estimates, so the drawn core
+sees it about 60 fF off, and it has not been tuned again on the extraction.
 
 core_m14dbm_1meg in the same run, extracted core alone behind the L-match into 1 MOhm and 50 pF:
 
@@ -364,11 +367,18 @@ core_m14dbm_1meg in the same run, extracted core alone behind the L-match into 1
      - Window mean (V)
      - Drift (mV/us)
    * - tt
-     - 1.2700
-     - 20.16
+     - 1.24209, 7.91 mV below the hold
+     - not reported, the bench reports failure
    * - ss_cold
-     - 1.24903, 0.97 mV below the hold
-     - -0.87, so the row fails
+     - 1.23442, 15.58 mV below the hold
+     - not reported, the bench reports failure
    * - ff_hot
-     - 1.2586
-     - 8.22
+     - 1.24439, 5.61 mV below the hold
+     - not reported, the bench reports failure
+
+The row fails at every corner because the core's input capacitance has moved further from the match. With L1
+set by hand to 116 nH and R1 to 22.23 Ohm in ``benches/lmatch.spice``, the same bench
+(``signoff sim signoff/rect_core.toml core_m14 --corner ...``) meets the row on the extraction at tt (33.8
+mV/us), ss_cold (7.07 mV/us) and ff_hot (17.7 mV/us). Over 98 to 122 nH in 6 nH steps, the previous wiring
+came no closer at ss_cold than 1.30 mV below the hold (at 110 nH). The file keeps 98 nH until the match is
+retuned on the extraction.
