@@ -85,7 +85,7 @@ def track_levels():
 
 
 LEVELS, SHIELDS = track_levels()
-CAP_BOTTOM = SHIELDS[-1] + 1.8
+CAP_BOTTOM = SHIELDS[-1] + 1.8  # above the even capacitor's node via
 
 
 def generate():
