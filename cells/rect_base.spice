@@ -23,15 +23,15 @@ XM12 vout vout n11 n11 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 p
 * Odd caps face the stage node with the bottom plate, so its parasitic falls inside the stage-node wire load
 * and not on rf. At 0.29 pF the 10 % bottom plate parasitic stays within the 30 fF budget.
 XC1 rf n1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC2 n2 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same size as rect_core
+XC2 n2 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ same size as rect_core
 XC3 rf n3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC4 n4 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same size as rect_core
+XC4 n4 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ same size as rect_core
 XC5 rf n5 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC6 n6 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same size as rect_core
+XC6 n6 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ same size as rect_core
 XC7 rf n7 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC8 n8 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same size as rect_core
+XC8 n8 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ same size as rect_core
 XC9 rf n9 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC10 n10 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same size as rect_core
+XC10 n10 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ same size as rect_core
 XC11 rf n11 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
 
 * ESTIMATED WIRE LOADS

@@ -26,15 +26,15 @@ XM12 vout vout n11 n11 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 p
 * Odd caps face the stage node with the bottom plate, so its parasitic falls inside the stage-node wire load
 * and not on rf. At 0.29 pF the 10 % bottom plate parasitic stays within the 30 fF budget.
 XC1 rf n1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC2 n2 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF holds the even nodes still against the coupled swing of their neighbours
+XC2 n2 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF: wider holds the even nodes against coupled swing (ss_cold) but costs -10 dBm current (tt)
 XC3 rf n3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC4 n4 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF holds the even nodes still against the coupled swing of their neighbours
+XC4 n4 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF: wider holds the even nodes against coupled swing (ss_cold) but costs -10 dBm current (tt)
 XC5 rf n5 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC6 n6 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF holds the even nodes still against the coupled swing of their neighbours
+XC6 n6 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF: wider holds the even nodes against coupled swing (ss_cold) but costs -10 dBm current (tt)
 XC7 rf n7 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC8 n8 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF holds the even nodes still against the coupled swing of their neighbours
+XC8 n8 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF: wider holds the even nodes against coupled swing (ss_cold) but costs -10 dBm current (tt)
 XC9 rf n9 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
-XC10 n10 gnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF holds the even nodes still against the coupled swing of their neighbours
+XC10 n10 gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF: wider holds the even nodes against coupled swing (ss_cold) but costs -10 dBm current (tt)
 XC11 rf n11 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF; the load needs only 1.6 fC a cycle, so the cap is sized for swing against the node load
 
 .ends rect_core

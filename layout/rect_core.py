@@ -26,7 +26,7 @@ DEVICES = {
     "pfet_l015_nf4": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.15 nf 4"),
     "pfet_l015_nf8": ("sky130_fd_pr__pfet_01v8", "w 6 l 0.15 nf 8"),
     "mim_12": ("sky130_fd_pr__cap_mim_m3_1", "w 12 l 12"),
-    "mim_14": ("sky130_fd_pr__cap_mim_m3_1", "w 14 l 14"),
+    "mim_11": ("sky130_fd_pr__cap_mim_m3_1", "w 11 l 11"),
 }
 STAGES = ["nfet_l030"] * 3 + ["pfet_l040", "pfet_l030", "pfet_l025", "pfet_l020", "pfet_l018", "pfet_l018",
                               "pfet_l015", "pfet_l015_nf4", "pfet_l015_nf8"]
@@ -274,7 +274,7 @@ def draw(cells):
     cap_top = 0.0
     for k in range(1, 12):
         x = column[k - 1]
-        cap = cells["mim_12" if k % 2 else "mim_14"]
+        cap = cells["mim_12" if k % 2 else "mim_11"]
         metal3 = max(shapes(cap, "met3"), key=lambda box: box[1][0] - box[0][0])
         plate = max(shapes(cap, "met4"), key=lambda box: box[1][0] - box[0][0])
         y = CAP_BOTTOM - metal3[0][1]
