@@ -59,6 +59,58 @@ and the monitor). The attempts, all on the schematic core with the output held:
    upper devices (XM10 and XM11 at l = 0.18 um, and XM10 at 0.18 um with XM11 at 0.22 um) raised ff_hot,
    -10 dBm only to 3.72 uA while ss_cold, -14 dBm fell to 0.80 and 0.48 uA.
 
+5. The drawn core. The first extraction gave only 1.15 uA at ss_cold, -14 dBm with the match retuned
+   (112 nH), against 1.83 uA on the schematic. With rf driven by an ideal 0.55 V sine, removing the
+   extracted couplings from the netlist one class at a time showed where it went: the three-node gate
+   couplings (n1-n4, n2-n5, n3-n6) cost most, then the couplings between neighbours (see "Rectifier
+   layout"). Larger even pump capacitors hold the even nodes still against that coupled swing. On the
+   first extraction, even capacitors of 10, 12, 14, 16 and 18 um gave 1.15, 1.53, 1.80, 2.04 and 2.20 uA
+   at ss_cold, -14 dBm, but -10 dBm fell at tt and ff_hot. After the rewiring, with the match retuned for
+   each (scratch runs of the core behind the match, 4,000 held cycles):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Even caps, match
+        - tt -14 dBm
+        - ss_cold -14 dBm
+        - ff_hot -14 dBm
+        - tt -10 dBm
+        - ss_cold -10 dBm
+        - ff_hot -10 dBm
+      * - 10 um, 120 nH
+        - 3.03
+        - 1.48
+        - 2.29
+        - 5.51
+        - 5.59
+        - 3.62
+      * - 11 um, 119 nH
+        - 3.13
+        - 1.62
+        - 2.16
+        - 5.35
+        - 5.55
+        - 3.38
+      * - 12 um, 118 nH
+        - 3.18
+        - 1.83
+        - 1.97
+        - 5.15
+        - 5.44
+        - 3.14
+      * - 14 um, 114 nH
+        - 3.12
+        - 2.12
+        - about 1.75
+        - 5.01
+        - about 5.3
+        - about 2.7
+
+   Currents are in uA at 1.25 V (-14 dBm) and 1.2247 V (-10 dBm). The rows need about 1.46 uA and 5.1 uA
+   with the monitor. We chose 11 um, which keeps 11 % over the -14 dBm need at ss_cold and 5 % over the
+   -10 dBm need at tt.
+
 The loss breakdown (``make loss``, schematic core, 20 cycles after 3,000 held cycles) shows where the
 available power goes at the two corners. Channel loss is the mean of the channel current times the
 drop from node k-1 to node k, and junction loss is that of the drain and source junctions.
@@ -109,10 +161,11 @@ holds them above threshold in the reverse phase. The drain junctions lose anothe
 
 The breakdown makes the trade plain. Everything that cuts the reverse charge of XM10 and XM11 at ff_hot
 (longer or narrower devices) cuts their forward current at ss_cold, where those same devices set the
-output. Attempt 4 gives ff_hot, -10 dBm 5.8 % conversion of the received power against the 8.4 % the row
-needs (3.41 of 5.1 uA), while the level-3 compensation and the device types are fixed. We therefore hold
-eff_m10dbm_250k at ff_hot as unmet with its best figure, and keep the present sizes for the main figure at
-every corner.
+output. The even capacitors trade the same way (attempt 5). The best ff_hot, -10 dBm figure among sizings
+that keep the -14 dBm rows at every corner is 3.62 uA on the drawn core (10 um even caps), 6.3 % conversion
+of the received power against the 8.4 % the row needs, and the present design gives 3.38 uA. The level-3
+compensation and the device types are fixed. We therefore hold eff_m10dbm_250k at ff_hot as unmet with its
+best figure, and keep the present sizes for the main figure at every corner.
 
 Bias and reference
 ------------------

@@ -132,6 +132,28 @@ in the README's results table and in ``doc/design_notes.rst``.
      - ``lim_loop`` adds 1 nF, 10 nF and 100 nF (30 cases and one fed from the corner supply), with the
        rectifier's output resistance taken from rect_ratio (about 1 MOhm); least margin 50.3 degrees at
        ss_cold (400 uA, 10 nF).
+   * - T1
+     - VOUT sags to 0.5 V and returns in 20 us to just below the rising trip. The bias keeps running, so
+       the ready delay never re-arms, VREF lags on the return and PG latches high below the trip.
+     - high
+     - A brown-out comparator (VREF against sub-tap t0, asserted below about 0.95 V at tt) empties a small
+       stretch capacitor, which then keeps the ready delay discharged for about 30 us after VOUT is back.
+       The same signals clamp PG while the logic lacks supply.
+     - ``pg_sag`` at every corner (rows sag_pg_low and sag_pg_high), schematic. Without the re-arm PG/VOUT
+       reached about 1.0 after the 0.3 to 0.7 V sags at tt. Now the highest PG/VOUT held below the trip
+       is 1.8e-3 (tt), 1.2e-2 (ss_cold) and 3.4e-4 (ff_hot), and the lowest after the ramp is 0.9996 or
+       more.
+   * - T2
+     - rect_step stopped every case at 2,000 cycles with VOUT still moving: the rise at 1.600 V, the dead
+       tag at 0.45 V, and the fade minimum equal to its preset, so the rows passed without the limiter
+       acting.
+     - medium
+     - The three cases are benches of their own. A rise case runs to 8,000 cycles (12,000 for the dead tag)
+       and fails unless the peak lies at least 400 cycles before the end and the shunt carries at least
+       100 nA over the last 200 cycles. The fade runs until the shunt current is below 1 nA, where
+       fade_margin and fade_pg are taken, and fails if that never happens within 4,000 cycles.
+     - ``rect_step_rise``, ``rect_step_dead`` and ``rect_step_fade`` at every corner, each printing the
+       shunt current at its end (extracted core).
    * - T3
      - lim_loop started at 1 Hz, above the pole of a case with 1 uF at 10 uA, read 0.895 at -87.5 degrees
        there and dropped the case as below unity; a supply case with a return ratio of 2e-6 at 179 degrees
@@ -152,6 +174,84 @@ in the README's results table and in ``doc/design_notes.rst``.
      - The bench instantiates divider, bias, vref, pg_comp with its trim pins and cstore.
      - ``lim_loop`` (schematic), least margin over 31 cases: 61.3 degrees at tt (1 uA, 1 nF), 49.4 at
        ss_cold (400 uA, 10 nF), 52.6 at ff_hot (1 uA, 1 nF).
+   * - T5
+     - The comparator's hysteresis came from switched input fingers, not from a cross-coupled load.
+     - medium
+     - Diode pair and cross pair of lvt units (w = 0.42 um, l = 8 um, five to two) in the load. The long,
+       narrow unit keeps the diode's VSG at 0.23 V at ff_hot, so the cross pair stays saturated, and
+       leaves 134 mV across the input pair at 0.95 V, ss_cold.
+     - ``pg_trim`` with 30 samples at every corner, schematic: trimmed rise 1.175 to 1.216 V, hysteresis
+       71.2 to 112.2 mV. ``pg_range`` at every corner, ``make trim-temperature`` (code 8 moves -4.2 and
+       +5.2 mV between 27 C and 70 or 0 C). Three designs are recorded in ``doc/design_notes.rst``.
+   * - T6
+     - Every two-finger PMOS carried its drain on the outer diffusion pair, whose junction to the well is
+       forward-biased in the reverse phase; at ff_hot, -10 dBm it lost about 18 uW.
+     - medium
+     - Drains on the inner, shared diffusion, in the netlist (ad and pd halved) and in the drawn core.
+     - ``make loss`` at ff_hot, -10 dBm: 8.0 uW in all junctions (schematic). LVS of the drawn core matches
+       the inner drains (``signoff run signoff/rect_core.toml``).
+   * - T7
+     - ss_cold, -14 dBm missed its current for back-flow in devices 1, 2, 6 and 7 behind the drop of the
+       uncompensated top devices, a cause different from the ff_hot loss.
+     - high
+     - Attempt 4 (devices 11 and 12 twice as wide, NMOS at 0.42 um, inner drains) and attempt 5 (even
+       pump capacitors 11 um, rewired core) size for the -14 dBm rows at every corner first. The loss
+       breakdown bench (``make loss``) is recorded with both attempts in ``doc/design_notes.rst``.
+     - rect_m14, whole and rect_m10 at every corner on the extracted core; ``make loss`` at ss_cold,
+       -14 dBm and ff_hot, -10 dBm.
+   * - T8
+     - main_tt reported VOUT at the end of an 8,000-cycle release, a point on a charging ramp.
+     - medium
+     - The settled output comes from holds that bracket it (1.05 V and 1.65 V, then a third hold at their
+       secant). ``whole`` prints it with its efficiency beside PG, and ``make`` runs that bench.
+     - ``whole`` at every corner (settled_v, settled_eff_pct); ``make``.
+   * - T9
+     - ``make test`` on a fresh machine stopped at a missing pytest, the pending list was not printed on a
+       failure, the README promised a delay table that did not exist and described bias_restart twice.
+     - medium
+     - The Makefile builds its own venv under ``build/``; ``make test`` prints the pending list whatever
+       the result; ``bukwell.tables`` writes an inverter delay table over VOUT at every corner; the
+       README says how long ``make`` takes; bias_restart is described once (a sag to 0.3 V).
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - T10
+     - The 1 mV guard of the drift rows rejects the upper hold of a secant pair, which relaxes below its
+       own hold after release.
+     - high
+     - The guard stays on the pass/fail drift rows only. ``measure.settled_output`` takes the neighbouring
+       pair of holds whose drifts have opposite signs and fails without one.
+     - ``tests/test_measure.py``: known answer, both orders, zero drift, holds on one side, an unstable
+       pair and non-finite input; ``rect_ratio`` and ``whole``.
+   * - T11
+     - Running the fade until VOUT settles takes about 42,000 cycles at ss_cold, about 380 CPU minutes.
+     - medium
+     - The fade ends when the shunt current falls below 1 nA, capped at 4,000 cycles, and the three step
+       cases run as separate benches so that they run side by side.
+     - CPU time per bench and corner in ``doc/design_notes.rst``.
+   * - T12
+     - At ss_cold a sag to 0.90 to 1.00 V escapes a re-arm placed at 0.9 V, and a bench that only checks
+       PG low passes a PG that never returns.
+     - medium
+     - The brown-out comparator trips at about 0.98 V at ss_cold, where VREF is still within 0.4 mV of its value at 1.19 V.
+       pg_sag adds sags to 0.92 and 0.97 V and ramps to 20 mV above the trip after the ready delay,
+       requiring PG high; the bench fails if ready is still low when the ramp starts.
+     - ``pg_sag`` at ss_cold re-arms after both sags (ready 504 to 509 us after the return) and PG/VOUT
+       is at least 0.9996 after the ramp, schematic.
+   * - T13
+     - The drawn RF bus and node parasitics move the core's input capacitance by tens of femtofarads, and
+       30 fF on a fixed inductor loses about a fifth of the received power.
+     - high
+     - The schematic carried a 30 fF RF bus estimate until the core was drawn; the L-match was then tuned
+       once more at -14 dBm, tt, on the extracted core (119 nH). The 30 fF margin either way is not met:
+       on the schematic core, 30 fF more on rf took ss_cold, -14 dBm from 1.83 to 0.74 uA and 30 fF less
+       to 1.54 uA. The match has a loaded Q of about 11, so the margin needs a lower input resistance
+       than this core has.
+     - rect_match at every corner and the corner rows, on the extracted core.
+   * - T14
+     - A patch to the netlist alone would never reach the extracted core that the benches simulate.
+     - medium
+     - The device-7 fault will change both the netlist and the layout script.
+     - Not run yet: the fault needs the model's own row and stays in ``signoff/pending`` under
+       fault_device7_gate.
    * - Minor
      - The strong-leak enable was four 256 um NMOS gates on ilim, about 4.6 pF on a 15 nA bias node.
      - low
@@ -168,32 +268,10 @@ in the README's results table and in ``doc/design_notes.rst``.
        error. It still misses 1.95 V, so it runs as a make target and stays in the pending list.
      - ``make limiter-fast-rise`` (schematic): peak 1.955 V at tt (2.085 V before the kick), 2.140 V at
        ss_cold (2.321 V) and 1.892 V at ff_hot (1.983 V).
-   * - T1
-     - VOUT sags to 0.5 V and returns in 20 us to just below the rising trip. The bias keeps running, so
-       the ready delay never re-arms, VREF lags on the return and PG latches high below the trip.
-     - high
-     - A brown-out comparator (VREF against sub-tap t0, asserted below about 0.95 V at tt) empties a small
-       stretch capacitor, which then keeps the ready delay discharged for about 30 us after VOUT is back.
-       The same signals clamp PG while the logic lacks supply.
-     - ``pg_sag`` at every corner (rows sag_pg_low and sag_pg_high), schematic. Without the re-arm PG/VOUT
-       reached about 1.0 after the 0.3 to 0.7 V sags at tt. Now the highest PG/VOUT held below the trip
-       is 1.8e-3 (tt), 1.2e-2 (ss_cold) and 3.4e-4 (ff_hot), and the lowest after the ramp is 0.9996 or
-       more.
-   * - T5
-     - The comparator's hysteresis came from switched input fingers, not from a cross-coupled load.
-     - medium
-     - Diode pair and cross pair of lvt units (w = 0.42 um, l = 8 um, five to two) in the load. The long,
-       narrow unit keeps the diode's VSG at 0.23 V at ff_hot, so the cross pair stays saturated, and
-       leaves 134 mV across the input pair at 0.95 V, ss_cold.
-     - ``pg_trim`` with 30 samples at every corner, schematic: trimmed rise 1.175 to 1.216 V, hysteresis
-       71.2 to 112.2 mV. ``pg_range`` at every corner, ``make trim-temperature`` (code 8 moves -4.2 and
-       +5.2 mV between 27 C and 70 or 0 C). Three designs are recorded in ``doc/design_notes.rst``.
-   * - T12
-     - At ss_cold a sag to 0.90 to 1.00 V escapes a re-arm placed at 0.9 V, and a bench that only checks
-       PG low passes a PG that never returns.
-     - medium
-     - The brown-out comparator trips at about 0.98 V at ss_cold, where VREF is still within 0.4 mV of its value at 1.19 V.
-       pg_sag adds sags to 0.92 and 0.97 V and ramps to 20 mV above the trip after the ready delay,
-       requiring PG high; the bench fails if ready is still low when the ramp starts.
-     - ``pg_sag`` at ss_cold re-arms after both sags (ready 504 to 509 us after the return) and PG/VOUT
-       is at least 0.9996 after the ramp, schematic.
+   * - Minor
+     - pg_comp repeated one size comment on about 60 trim-tree lines, and netlist comments carried design
+       history.
+     - low
+     - One group note for the trim tree with a one-word reason a line; history moved to
+       ``doc/design_notes.rst``.
+     - Read in ``cells/pg_comp.spice``.
