@@ -162,7 +162,7 @@ holds them above threshold in the reverse phase. The drain junctions lose anothe
 The breakdown makes the trade plain. Everything that cuts the reverse charge of XM10 and XM11 at ff_hot
 (longer or narrower devices) cuts their forward current at ss_cold, where those same devices set the
 output. The even capacitors trade the same way (attempt 5). The best ff_hot, -10 dBm figure among sizings
-that keep the -14 dBm rows at every corner is 3.62 uA on the drawn core (10 um even caps), 6.3 % conversion
+that keep the -14 dBm rows at every corner is 3.62 uA on the drawn core (10 um even caps), 6.6 % conversion
 of the received power against the 8.4 % the row needs, and the present design gives 3.38 uA. The level-3
 compensation and the device types are fixed. We therefore hold eff_m10dbm_250k at ff_hot as unmet with its
 best figure, and keep the present sizes for the main figure at every corner.
