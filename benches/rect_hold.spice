@@ -53,7 +53,7 @@ rwatch watch 0 1meg
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12
-.save v(vout) v(pg)
+.save v(vout) v(pg) v(watch)
 .tran {period/20} {stop_cycles*period} 0 {period/20}
 
 .control
