@@ -28,18 +28,7 @@ rload vout 0 {rload}
 .save v(src) v(rf) v(xmatch.loss) v(vout) i(vant) i(vhold)
 .save v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6)
 .save v(xrect.n7) v(xrect.n8) v(xrect.n9) v(xrect.n10) v(xrect.n11)
-.save @m.xrect.xm1.msky130_fd_pr__nfet_01v8[id] @m.xrect.xm1.msky130_fd_pr__nfet_01v8[ibd] @m.xrect.xm1.msky130_fd_pr__nfet_01v8[ibs]
-.save @m.xrect.xm2.msky130_fd_pr__nfet_01v8[id] @m.xrect.xm2.msky130_fd_pr__nfet_01v8[ibd] @m.xrect.xm2.msky130_fd_pr__nfet_01v8[ibs]
-.save @m.xrect.xm3.msky130_fd_pr__nfet_01v8[id] @m.xrect.xm3.msky130_fd_pr__nfet_01v8[ibd] @m.xrect.xm3.msky130_fd_pr__nfet_01v8[ibs]
-.save @m.xrect.xm4.msky130_fd_pr__pfet_01v8[id] @m.xrect.xm4.msky130_fd_pr__pfet_01v8[ibd]
-.save @m.xrect.xm5.msky130_fd_pr__pfet_01v8[id] @m.xrect.xm5.msky130_fd_pr__pfet_01v8[ibd]
-.save @m.xrect.xm6.msky130_fd_pr__pfet_01v8[id] @m.xrect.xm6.msky130_fd_pr__pfet_01v8[ibd]
-.save @m.xrect.xm7.msky130_fd_pr__pfet_01v8[id] @m.xrect.xm7.msky130_fd_pr__pfet_01v8[ibd]
-.save @m.xrect.xm8.msky130_fd_pr__pfet_01v8[id] @m.xrect.xm8.msky130_fd_pr__pfet_01v8[ibd]
-.save @m.xrect.xm9.msky130_fd_pr__pfet_01v8[id] @m.xrect.xm9.msky130_fd_pr__pfet_01v8[ibd]
-.save @m.xrect.xm10.msky130_fd_pr__pfet_01v8[id] @m.xrect.xm10.msky130_fd_pr__pfet_01v8[ibd]
-.save @m.xrect.xm11.msky130_fd_pr__pfet_01v8[id] @m.xrect.xm11.msky130_fd_pr__pfet_01v8[ibd]
-.save @m.xrect.xm12.msky130_fd_pr__pfet_01v8[id] @m.xrect.xm12.msky130_fd_pr__pfet_01v8[ibd]
+* DEVICE PROBES
 .tran {period/50} {(hold_cycles+window_cycles)*period} {hold_cycles*period} {period/50}
 
 .control

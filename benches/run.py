@@ -371,13 +371,16 @@ def rect_step_fade(setting):
 # LOSS BREAKDOWN
 
 def rect_loss(setting, row):
-    """Where the available power goes with the output held: match, reflection, every device, load."""
-    # device probes need the schematic's device names
-    setting = setting.with_schematic_core()
+    """Where the available power goes with the output held: match, reflection, every stage, load."""
+    with open(setting.netlist) as handle:
+        devices = spice.core_devices(handle.read())
+    probes = {name: f"@m.xrect.{name}.msky130_fd_pr__{model}" for name, model, *_ in devices}
+    saves = "\n".join(f".save {probe}[id] {probe}[ibd] {probe}[ibs]" for probe in probes.values())
     conditions = ROWS[row]
     vhold, rload = conditions["vhold"], conditions["rload"]
     params = dict(emf=emf(conditions["dbm"]), vhold=vhold, rload=rload, window_cycles=LOSS_CYCLES)
-    data, _ = spice.run(setting, "rect_loss", "loss_" + row, params, outputs=["loss.txt"])
+    data, _ = spice.run(setting, "rect_loss", "loss_" + row, params, outputs=["loss.txt"],
+                        swaps={"* DEVICE PROBES": saves})
     wave = data["loss.txt"]
     t = wave["time"]
     span = t[-1] - t[0]
@@ -400,27 +403,26 @@ def rect_loss(setting, row):
     figure("received_uw", 1e6 * received)
     figure("output_uw", 1e6 * output)
 
-    node = {0: np.zeros_like(t), 12: np.full_like(t, vhold)}
+    voltage = {"gnd": np.zeros_like(t), "vout": np.full_like(t, vhold)}
     for k in range(1, 12):
-        node[k] = wave[f"xrect.n{k}"]
-    print("device  forward_fc  reverse_fc  junction_fc  channel_uw  junction_uw")
-    total = 0.0
-    for k in range(1, 13):
-        model = "nfet" if k <= 3 else "pfet"
-        probe = f"@m.xrect.xm{k}.msky130_fd_pr__{model}_01v8"
-        forward, reverse, channel = measure.conduction(t, node[k - 1], node[k], wave[f"{probe}[id]"])
-        if model == "nfet":
-            # drain on node k-1, source on node k, body on ground
-            charge_d, loss_d = measure.junction(t, -node[k - 1], wave[f"{probe}[ibd]"])
-            charge_s, loss_s = measure.junction(t, -node[k], wave[f"{probe}[ibs]"])
-            charge, diode = charge_d + charge_s, loss_d + loss_s
-        else:
-            # drain on node k, source and well on node k-1
-            charge, diode = measure.junction(t, node[k] - node[k - 1], wave[f"{probe}[ibd]"])
-        scale = 1e15 / LOSS_CYCLES
-        print(f"XM{k:<5d} {forward * scale:10.2f}  {reverse * scale:10.2f}  {charge * scale:11.3f}  "
-              f"{1e6 * channel:10.3f}  {1e6 * diode:11.3f}")
-        total += channel + diode
+        voltage[f"n{k}"] = wave[f"xrect.n{k}"]
+    stages = {k: np.zeros(5) for k in range(1, 13)}
+    for name, model, drain, gate, source, bulk, k in devices:
+        low, high = (f"n{k - 1}" if k > 1 else "gnd"), (f"n{k}" if k < 12 else "vout")
+        forward, reverse, channel = measure.conduction(t, voltage[low], voltage[high], wave[f"{probes[name]}[id]"])
+        # each diffusion's junction to the bulk, forward with p above n
+        sign = 1 if model.startswith("pfet") else -1
+        charge, diode = 0.0, 0.0
+        for terminal, vector in ((drain, "ibd"), (source, "ibs")):
+            part = measure.junction(t, sign * (voltage[terminal] - voltage[bulk]), wave[f"{probes[name]}[{vector}]"])
+            charge, diode = charge + part[0], diode + part[1]
+        stages[k] += (forward, reverse, charge, channel, diode)
+    print("stage   forward_fc  reverse_fc  junction_fc  channel_uw  junction_uw")
+    scale = np.array([1e15 / LOSS_CYCLES] * 3 + [1e6] * 2)
+    for k, sums in stages.items():
+        values = sums * scale
+        print(f"XM{k:<5d} {values[0]:10.2f}  {values[1]:10.2f}  {values[2]:11.3f}  {values[3]:10.3f}  {values[4]:11.3f}")
+    total = sum(sums[3] + sums[4] for sums in stages.values())
     figure("devices_uw", 1e6 * total)
     figure("unaccounted_uw", 1e6 * (received - total - output))
 

@@ -111,9 +111,10 @@ and the monitor). The attempts, all on the schematic core with the output held:
    with the monitor. We chose 11 um, which keeps 11 % over the -14 dBm need at ss_cold and 5 % over the
    -10 dBm need at tt.
 
-The loss breakdown (``make loss``, schematic core, 20 cycles after 3,000 held cycles) shows where the
-available power goes at the two corners. Channel loss is the mean of the channel current times the
-drop from node k-1 to node k, and junction loss is that of the drain and source junctions.
+The loss breakdown (``make loss``, extracted core of the present design, 20 cycles after 3,000 held
+cycles) shows where the available power goes at the two corners. Channel loss is the mean of the channel
+current times the drop from node k-1 to node k, and junction loss is that of every diffusion to its bulk.
+The split fingers of the extraction are summed by stage.
 
 .. list-table::
    :header-rows: 1
@@ -125,39 +126,40 @@ drop from node k-1 to node k, and junction loss is that of the drain and source 
      - 39.81
      - 100.0
    * - reflected
-     - 1.34
-     - 5.87
+     - 4.28
+     - 16.39
    * - inductor (Q of 30)
-     - 11.49
-     - 22.49
+     - 8.39
+     - 16.60
    * - received by the core
-     - 26.96
-     - 71.61
+     - 27.13
+     - 66.99
    * - channel loss, NMOS XM1 to XM3
-     - 7.15
-     - 7.68
+     - 7.47
+     - 7.49
    * - channel loss, PMOS XM4 to XM12
-     - 17.24
-     - 50.78
+     - 17.71
+     - 47.92
    * - junction loss, all devices
      - 0.00
-     - 8.03
+     - 7.11
    * - output
-     - 2.26
-     - 4.25
+     - 2.11
+     - 4.19
    * - not accounted (integration)
-     - 0.31
-     - 0.89
+     - -0.15
+     - 0.28
 
-At ss_cold every device conducts forward and the loss is spread over the chain (XM6 4.33 uW, XM1
-3.63 uW, XM7 3.01 uW). Reverse charge is 0.4 to 5 fC a cycle against 1.97 fC delivered. The
+At ss_cold every device conducts forward and the loss is spread over the chain (XM6 4.64 uW, XM1
+3.63 uW, XM7 3.22 uW). Reverse charge is 0.5 to 5.8 fC a cycle against 1.84 fC delivered. The
 channel loss is the forward drop of slow devices, so the current is set by the upper devices' width.
-At ff_hot the loss sits in the two top compensated devices. XM11 moves 22.8 fC forward and 17.9 fC back
-a cycle (16.9 uW) and XM10 13.8 fC forward and 8.3 fC back (10.6 uW), against 3.8 fC delivered. Their
+At ff_hot the loss sits in the two top compensated devices. XM11 moves 20.3 fC forward and 15.7 fC back
+a cycle (14.6 uW) and XM10 14.6 fC forward and 8.7 fC back (11.3 uW), against 3.7 fC delivered. Their
 gates (n6, n7) sit four nodes below their drains, and at ff and 70 C that offset plus the -10 dBm swing
-holds them above threshold in the reverse phase. The drain junctions lose another 8.0 uW, mostly in XM4
-(3.0 uW), whose gate is on ground. With the drains outer, finding T6 of the design review put about
-18 uW in the junctions at the same condition.
+holds them above threshold in the reverse phase. The junctions lose another 7.1 uW, mostly in XM4
+(2.7 uW), whose gate is on ground. With the drains outer, finding T6 of the design review put about
+18 uW in the junctions at the same condition. The match, tuned at -14 dBm, reflects 16 % of the
+available power at -10 dBm, where the core's input resistance is lower.
 
 The breakdown makes the trade plain. Everything that cuts the reverse charge of XM10 and XM11 at ff_hot
 (longer or narrower devices) cuts their forward current at ss_cold, where those same devices set the

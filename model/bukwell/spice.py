@@ -146,3 +146,29 @@ def printed(log, name):
         return float(match.group(1))
     except ValueError as error:
         raise SimulationError(f"{name} = {match.group(1)} is not a number") from error
+
+
+def core_devices(text):
+    """Transistors of the rect_core subcircuit in a netlist, each with the stage whose channel it is.
+
+    Returns [(instance, model, drain, gate, source, bulk, stage)]. Stage k conducts between node k-1 and
+    node k (gnd is node 0, vout node 12), in either order, so split fingers of an extraction count too.
+    """
+    block = re.search(r"^\.subckt\s+rect_core\s+(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise SimulationError("no rect_core subcircuit in the netlist")
+    nodes = {"gnd": 0, "vout": 12, **{f"n{k}": k for k in range(1, 12)}}
+    devices = []
+    for line in block.group(1).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x") or len(fields) < 6 or "fet" not in fields[5]:
+            continue
+        name, drain, gate, source, bulk, model = fields[:6]
+        ends = sorted((nodes.get(drain), nodes.get(source)), key=lambda k: -1 if k is None else k)
+        if None in ends or ends[1] - ends[0] != 1:
+            raise SimulationError(f"{name}: channel {drain}-{source} is not one stage of the chain")
+        devices.append((name.lower(), model.split("__")[-1], drain, gate, source, bulk, ends[1]))
+    if sorted({device[6] for device in devices}) != list(range(1, 13)):
+        raise SimulationError(f"rect_core transistors cover stages {sorted({d[6] for d in devices})}, not 1 to 12")
+    return devices
+

@@ -79,7 +79,7 @@ where the reference's spread reaches the untrimmed clamp.
 
 | Cell | File | Contents |
 |---|---|---|
-| rect_core | `cells/rect_core.spice` | twelve-stage level-3 back-compensated Dickson: nfet_01v8 devices 1 to 3 with gates on node k+3, pfet_01v8 devices 4 to 11 with gates on node k-4, each in its own n-well on its source, diode-connected device 12, cap_mim_m3_1 pump capacitors |
+| rect_core | `cells/rect_core.spice` | twelve-stage level-3 back-compensated Dickson: nfet_01v8 devices 1 to 3 with gates on node k+3, pfet_01v8 devices 4 to 11 with gates on node k-4, each in its own n-well on its source, diode-connected device 12, cap_mim_m3_1 pump capacitors; drawn by `layout/rect_core.py` (7,700 µm²), and every bench simulates its extraction |
 | rect_base | `cells/rect_base.spice` | the same devices and capacitors, diode-connected (baseline) |
 | cstore | `cells/cstore.spice` | 50 pF of cap_mim_m3_1 |
 | bias | `cells/bias.spice` | cascoded beta multiplier in weak inversion with res_high_po, a start-up that works at DC, mirrors for vref, pg_comp and limiter |
@@ -98,25 +98,34 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Use
 
-On a fresh machine with the PDK, ngspice and signoff (the `chip` image), two commands do everything:
+On a fresh machine with the PDK, ngspice, Magic, netgen and signoff (the `chip` image), two commands do
+everything. Both make their own Python venv under `build/venv` first.
 
-- `make` runs the whole harvester at -14 dBm into 1 MΩ at the typical corner (trimmed by the production
-  rule) and prints VOUT, the efficiency and PG over VOUT.
-- `make test` builds the gm/ID, leakage and delay tables, runs the unit tests of the measurements, the
-  trim rule and the divider generator, draws rect_core (`make gds`, which needs Magic), then runs
-  `signoff run` on each configuration in `signoff/`, and prints the pending list.
+- `make` draws and extracts rect_core, then runs the whole harvester at -14 dBm into 1 MΩ at the typical
+  corner, trimmed by the production rule. It prints the cycles until PG rises, PG over VOUT, and the settled
+  VOUT with its efficiency, taken from three holds that bracket it. It takes about MAKE_MINUTES minutes on
+  one core.
+- `make test` builds the gm/ID, leakage and inverter delay tables, runs the unit tests, draws rect_core,
+  then runs `signoff run` on each configuration in `signoff/`, and prints the pending list whatever the
+  result. `.ci/run` installs what this needs (make and the Python venv module) and runs it.
 
-`make plot` redraws `doc/rect_core_layout.png` from the built GDS. `make trim-temperature` prints the trimmed trips of codes 7 and 8 at 0, 27 and 70 C. `make limiter-fast-rise`
-prints the limiter's peak VOUT for 200 uA ramped in over 1 us at every corner (it misses 1.95 V, see
-`signoff/pending`). `.ci/run` installs
-what the tests need (Python packages in `build/venv`) and runs `make test`.
+Longer records and the layout have targets of their own:
+
+| Target | What it does |
+|---|---|
+| `make gds`, `make extract` | draw rect_core into `build/gds/`, extract it into `build/extracted/` |
+| `make plot` | redraw `doc/rect_core_layout.png` from the built GDS |
+| `make loss` | per-device loss breakdown of the schematic core at ss_cold, -14 dBm and ff_hot, -10 dBm |
+| `make crossings` | each block's shortest bench at the five crossings of the ranges (`benches/crossings.toml`) |
+| `make trim-temperature` | trimmed trips of codes 7 and 8 at 0, 27 and 70 C |
+| `make limiter-fast-rise` | the limiter's peak VOUT for 200 µA ramped in over 1 µs, at every corner |
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one leaf cell a file, and the tops |
 | `benches/` | ngspice decks, the L-match, and `run.py`, which drives the command benches |
-| `model/bukwell/` | measurements, trim rule, divider generator, table generator |
-| `signoff/` | configuration, locked limits (copied), pending list |
+| `model/bukwell/` | measurements, trim rule, divider generator, table generator, run helpers |
+| `signoff/` | configurations (`bukwell.toml` of kind models, `rect_core.toml` of kind analog), locked limits (copied), pending list |
 | `layout/` | `rect_core.py`, which draws rect_core into `build/gds/rect_core.gds`, and `plot.py` |
 | `tests/` | unit tests; `cases/` holds inputs written here, `faults/` the planted faults |
 | `doc/` | design review, design notes, layout plot |
