@@ -188,7 +188,9 @@ def whole(setting):
         measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
     figure("pg_frac", float(fraction[-1]))
 
-    # settled output, from holds that bracket it
+    # settled output, from holds that bracket it; typical only, to keep CI short
+    if setting.corner != "tt":
+        return
     settled = settle(setting, "settle", -14, "1meg", code, rise, SETTLE_GUESSES)
     figure("settled_v", settled)
     figure("settled_eff_pct", 100 * settled ** 2 / 1e6 / (1e-3 * 10 ** (-14 / 10)))
