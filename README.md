@@ -103,7 +103,7 @@ everything. Both make their own Python venv under `build/venv` first.
 
 - `make` draws and extracts rect_core, then runs the whole harvester at -14 dBm into 1 MΩ at the typical
   corner, trimmed by the production rule. It prints the cycles until PG rises, PG over VOUT, and the settled
-  VOUT with its efficiency, taken from three holds that bracket it. It takes about MAKE_MINUTES minutes on
+  VOUT with its efficiency, taken from three holds that bracket it. It takes about 20 minutes on
   one core.
 - `make test` builds the gm/ID, leakage and inverter delay tables, runs the unit tests, draws rect_core,
   then runs `signoff run` on each configuration in `signoff/`, and prints the pending list whatever the
