@@ -311,7 +311,7 @@ STEP_CASES = {
     # 0 dBm on a dead tag: every node, the bias and the reference start at 0 V
     "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=12000),
     # 0 to -14 dBm from the clamp: runs until the shunt has let go
-    "fade": dict(a0=emf(0), a1=emf(-14), vstart=1.70, pg_high=1, dead=0, stop_cycles=4000),
+    "fade": dict(a0=emf(0), a1=emf(-14), vstart=1.70, pg_high=1, dead=0, stop_cycles=8000),
 }
 STEP_AT = 200  # cycles before the power step
 SHUNT_OFF = 1e-9  # shunt current below which the fade is over
