@@ -310,7 +310,7 @@ Limiter
   38 mV). The lower output conductance costs phase margin (least margin at ss_cold 52.4 to 49.6 degrees).
   PMOS mirror units at l = 2 um as well took the ss_cold margin to 40.7 degrees, and two units in the
   idle branch left the spread unchanged (sigma 41 mV), so both were rejected.
-- **Clamp at ss_cold (open).** In the lim_clamp run of this revision (30 samples, schematic) the clamp
+- **Clamp at ss_cold.** In the lim_clamp run of this revision (30 samples, schematic) the clamp
   at 100 uA lies between 1.696 and 1.848 V at tt, 1.779 and 1.953 V at ss_cold, and 1.622 and 1.766 V at
   ff_hot, so one ss_cold sample is 3 mV above the row. A run of the same bench that also printed VREF
   gave, over its 30 ss_cold samples, a sigma of 12.4 mV for VREF and of 14.2 mV for TAP_LIM minus VREF,
@@ -322,7 +322,7 @@ Limiter
   transient from a held 1.70 V settled too slowly, moving about 1 mV in the last 8 us of a 40 us run at
   ss_cold. lim_clamp therefore holds VOUT with a bench source and bisects to where that source carries
   no current, which is the settled VOUT of the current-fed node.
-- **Fast rise (open).** With 200 uA ramped into cstore in 1 us (lim_rise, ``make limiter-fast-rise``)
+- **Fast rise.** With 200 uA ramped into cstore in 1 us (lim_rise, ``make limiter-fast-rise``)
   VOUT peaked at 2.085 V at tt, 2.156 V at ss_cold and 1.983 V at ff_hot from a 1.50 V start, and at
   1.925, 2.321 and 1.719 V from a 1.70 V start. The gate rose only through the lead capacitor, which passes
   about 0.94 of the VOUT step, while the amplifier's pull-up was bounded by the 30 nA tail until the
@@ -342,6 +342,98 @@ Limiter
   1 mHz, a decade below the lowest pole (1 MOhm with 10 uF). ``phase_margin`` reads sign and size only on
   the low-frequency plateau (phase within 20 degrees of 0 or 180), fails a sweep that starts off it, and
   reports any loop that stays below unity, of either sign, with its gain margin.
+- **Dead tag stalled at 0.56 V.** rect_step_dead (extracted core, with the even pump capacitors still
+  10 um) ended at tt with VOUT at 0.561 V and the shunt drawing 10.8 uA, all that the rectifier gives
+  there. Two effects held the gate up while the bias was off. The lead capacitor drives about 0.5 uA
+  into the gate at 0.2 V/us, which the weak leak cannot sink, and VREF stays near 0 V while TAP_LIM
+  rises, so the amplifier pulls the gate up with a tail that the replica grows. An lvt pull-down (XPS)
+  whose gate is run, which sits at VOUT until the bias runs, now holds the gate low, and in a DC sweep
+  the shunt still carries 14, 11 and 76 pA at 1.30 V (tt, ss_cold, ff_hot, schematic).
+- **Dead tag clamp follows VREF (open at ff_hot).** Once the bias runs, VREF charges its 2 pF filter
+  from 15 nA and takes tens of microseconds to settle, so the clamp sits at 2.43 times a VREF that is
+  still rising. In a transient with a 10.5 uA source standing in for the rectifier, VREF was 0.43 V at
+  15 us and 0.61 V at 50 us (tt, schematic). In rect_step_dead (extracted core) VOUT rises past the bias
+  start, overshoots the momentary clamp and then follows VREF: the peak is 1.044 V at cycle 6,360 at tt
+  and 1.194 V at cycle 8,036 at ss_cold, with the shunt carrying 7.9 and 9.2 uA at the end. At ff_hot
+  VOUT is still rising with VREF at 12,000 cycles (0.918 V, shunt 3.0 uA), so the clamp has not taken
+  the peak there. The peak never approaches 1.95 V, but reaching the 1.70 V clamp within the bench
+  needs a reference that settles within about 10 us of the bias start, which the limiter cannot supply.
+- **Shunt held on after a fade.** rect_step_fade (extracted core, 10 um even capacitors) still drew
+  62.8 nA after 4,000 cycles at 1.688 V (tt). The DC knee was already sharp, with 142 nA at 1.70 V and
+  21 pA at 1.60 V (tt, schematic), so the transient held the shunt on. The gate followed VOUT down
+  through the lead capacitor, while the amplifier removed the gate's charge with a few nA, because the
+  error is small near the clamp and a falling VOUT pulls kick and ilim down through XCK. A release
+  detector now compares I2 with 1.5 I1 (TAP_LIM about 14 mV below VREF) and drives an lvt pull-down
+  on the gate. At a quarter of the pair currents the detector was too slow (4.4 nA after 8,000 cycles
+  at 1.623 V, tt), so it copies the full currents. From the 1.70 V preset, VOUT first overshoots to
+  about 1.78 V at 0 dBm and passes 1.67 V, where the DC shunt current is 1 nA at tt, only after about
+  4,500 cycles, so the fade cap is now 8,000 cycles. The shunt falls below 1 nA at cycle 7,631 at tt
+  and 4,324 at ff_hot, with the least VOUT 511 and 380 mV above the falling trip. At ss_cold the
+  clamp lies above the 1.70 V preset and the shunt is below 1 nA from the start (extracted core).
+- **Detector against a fast rise.** An unbounded detector pull-down held the gate at ground on a fast rise
+  from 1.50 V until VOUT passed the detector threshold, so the lead capacitor could not lift the gate
+  early and lim_rise peaked at 2.165, 2.333 and 2.101 V (tt, ss_cold, ff_hot, schematic). The
+  pull-down is now bounded by 1 MOhm in its source (about 1.3 uA against the 9.6 uA that a 4 V/us rise
+  drives through the lead capacitor), and the dead tag has its own unbounded pull-down on run. A
+  smaller kick capacitor (0.2 pF with 5 MOhm) drew less of ilim on a fall but raised the lim_rise peaks
+  by 50 to 80 mV, so XCK stays at 0.5 pF.
+- **Clamp spread from single mirror units.** The pull-down path copied I2 through one PMOS unit and one
+  NMOS unit (1 um2 each) and carried most of the amplifier offset. With four units in each (a 1:1:1
+  path), lim_clamp at ss_cold (30 samples, schematic) spans 1.741 to 1.926 V
+  instead of 1.779 to 1.953 V. An input pair of w = 8, l = 2 um as well gained only 4 mV more and cut
+  the least margin at ss_cold from 49.6 to 45.7 degrees, so the pair stays at w = 4, l = 1 um.
+- **Rise at ss_cold (open).** In rect_step_rise at ss_cold (extracted core) VOUT is still rising at
+  8,000 cycles (1.898 V, shunt 176 nA), so the clamp has not taken the peak, while tt peaks at 1.854 V
+  (cycle 7,064) and ff_hot at 1.782 V (cycle 6,613). In a transient with a 9 uA source standing in for
+  the rectifier at ss_cold (schematic), the previous cell peaked at 1.906 V after 9.2 us and this one at
+  1.917 V after 10.4 us, so the slow rectifier at ss_cold, not the release detector, sets most of the
+  delay.
+
+The figures of this cell at each corner are below. rect_step runs on the extracted core, the other
+benches on the schematic. The iq figure at ss_cold is taken at 0.9 V, and at ff_hot the bench's 1.95 V
+lies above the clamp, so the shunt draws 7.6 mA there; the row is judged at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rect_step_dead, peak VOUT (cycle)
+     - 1.044 V (6,360)
+     - 1.194 V (8,036)
+     - 0.918 V, still rising at 12,000
+   * - rect_step_rise, peak VOUT (cycle)
+     - 1.854 V (7,064)
+     - 1.898 V, still rising at 8,000
+     - 1.782 V (6,613)
+   * - rect_step_fade, shunt below 1 nA at cycle
+     - 7,631
+     - 200
+     - 4,324
+   * - rect_step_fade, margin above the falling trip
+     - 511 mV
+     - 641 mV
+     - 380 mV
+   * - lim_clamp, 30 samples
+     - 1.658 to 1.830 V
+     - 1.741 to 1.926 V
+     - 1.581 to 1.749 V
+   * - lim_loop, least margin
+     - 60.9 degrees
+     - 49.3 degrees
+     - 52.3 degrees
+   * - iq
+     - 237.5 nA
+     - 163.3 nA
+     - 7.6 mA
+   * - lim_rise, peak VOUT
+     - 1.962 V
+     - 2.149 V
+     - 1.905 V
+
+iq at tt rose from 197.2 to 237.5 nA, mostly from the 1:1 pull-down path.
 
 Bench CPU time
 --------------
@@ -378,10 +470,18 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      - 475
      -
      -
-   * - rect_step
-     - 297
-     - 310
-     - 285
+   * - rect_step_rise
+     - 584
+     - 633
+     - 543
+   * - rect_step_dead
+     - 1032
+     - 1129
+     - 1083
+   * - rect_step_fade
+     - 405
+     - 368
+     - 381
    * - whole
      - 318
      - 324
@@ -404,20 +504,20 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      - 26
    * - iq
      - 7
-     -
-     -
+     - 9
+     - 10
    * - rect_match
      - 26
      - 25
      - 27
    * - lim_loop
-     - 29
-     - 34
-     - 25
+     - 49
+     - 64
+     - 46
    * - lim_clamp (30 samples)
-     - 33
-     - 31
-     - 18
+     - 44
+     - 40
+     - 22
    * - bias_start
      - 2
      - 1
@@ -431,6 +531,9 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      -
      -
 
+The three rect_step rows come from ``signoff sim`` of each bench alone, on a machine shared with
+other runs, after the dead tag and fade repairs; the fade then ran to 8,000 cycles. lim_loop, lim_clamp
+and iq were timed the same way.
 lim_loop and lim_clamp are the user time of ``signoff sim`` for that bench and corner with the divider,
 bias, reference and comparator as loads. ``make limiter-fast-rise`` takes about 7 CPU seconds a corner (two transients)
 and is not part of CI.
