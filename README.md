@@ -37,8 +37,8 @@ and the brown-out re-arm went in.
 | trim_step | ≤ 28 mV | 27.65 | | | trim_range | met |
 | pg_low: highest PG/VOUT below the trip | ≤ 0.1 | 7.4e-5 | 8.0e-5 | 1.6e-5 | pg_range | met |
 | pg_high: lowest PG/VOUT above the trip | ≥ 0.9 | 0.999 | 0.998 | 1.000 | pg_range | met |
-| iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 197.2 | | | iq | met |
-| limiter_phase_margin: least of 31 cases | ≥ 45° | 61.3 | 49.4 | 52.6 | lim_loop | met |
+| iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 237.5 | | | iq | met |
+| limiter_phase_margin: least of 31 cases | ≥ 45° | 60.9 | 49.3 | 52.3 | lim_loop | met |
 | bias_startup: bias after a 10 ms ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start | met |
 | model_agreement | ≤ 8 % | | | | model | the model is not built yet |
 
@@ -46,15 +46,16 @@ Rows of the project's own configuration, from the second review of the plan:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| step_peak: peak VOUT, -14 to 0 dBm and dead tag at 0 dBm | ≤ 1.95 V | 1.599 | 1.582 | 1.518 | rect_step |
-| fade_margin: least VOUT above the falling trip, 0 to -14 dBm | ≥ 0 mV | 616 | 591 | 453 | rect_step |
-| fade_pg: PG/VOUT through the fade | ≥ 0.9 | 1.000 | 1.000 | 1.000 | rect_step |
+| step_peak: peak VOUT, -14 to 0 dBm | ≤ 1.95 V | 1.854 | 1.898, still rising at 8,000 cycles | 1.782 | rect_step_rise |
+| dead_peak: peak VOUT, dead tag at 0 dBm | ≤ 1.95 V | 1.044 | 1.194 | 0.918, still rising with VREF at 12,000 cycles | rect_step_dead |
+| fade_margin: least VOUT above the falling trip, 0 to -14 dBm | ≥ 0 mV | 511 | 641 | 380 | rect_step_fade |
+| fade_pg: PG/VOUT through the fade | ≥ 0.9 | 1.000 | 1.000 | 1.000 | rect_step_fade |
 | pg_fast_rise: PG/VOUT on fast rises to 1.05 and 1.15 V | ≤ 0.1 | 2.4e-6 | 2.0e-5 | 6.0e-6 | pg_range |
 | sag_pg_low: PG/VOUT held below the trip after sags to 0.3 to 0.97 V | ≤ 0.1 | 1.8e-3 | 1.2e-2 | 3.4e-4 | pg_sag |
 | sag_pg_high: PG/VOUT after the ramp above the trip that follows | ≥ 0.9 | 0.9997 | 0.9996 | 1.000 | pg_sag |
 | bias_start_dc: bias after a 10 s ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow |
 | bias_restart: bias after a sag to 0.3 V | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow |
-| limiter_clamp: settled VOUT at 100 uA, 30 samples | ≤ 1.95 V | 1.696 to 1.848 | 1.779 to 1.953 (one sample over) | 1.622 to 1.766 | lim_clamp |
+| limiter_clamp: settled VOUT at 100 uA, 30 samples | ≤ 1.95 V | 1.658 to 1.830 | 1.741 to 1.926 | 1.581 to 1.749 | lim_clamp |
 | gate_parity: forward over reverse charge, one PMOS stage | ≥ 1 | 4.22 | | | rect_stage |
 | conversion_m14 (printed budget) | ≥ 6.1 % | 9.68 | 3.93 | 11.56 | rect_match |
 | conversion_m10 (printed budget) | ≥ 8.4 % | 11.13 | 9.88 | 6.55 | rect_match |
@@ -62,8 +63,9 @@ Rows of the project's own configuration, from the second review of the plan:
 The three open corner rows come from the rectifier, which is short of current at ss_cold (-14 dBm) and
 ff_hot (-10 dBm). Three recorded attempts are in `doc/design_notes.rst`; `signoff/pending` gives each
 open item with its reason. The iq, lim_loop and lim_clamp figures come from `signoff sim` of those benches
-at each corner, after the limiter's enable, pull-down mirror and tail changed. limiter_clamp misses at ss_cold,
-where the reference's spread reaches the untrimmed clamp.
+at each corner, after the limiter gained its dead-tag pull-down, release detector and 1:1 pull-down path.
+The rect_step rows run on the extracted core. dead_peak misses at ff_hot, where the clamp still follows the
+settling VREF at 12,000 cycles, and step_peak at ss_cold, where VOUT still rises at 8,000 cycles.
 
 ## Ports of `bukwell`
 
