@@ -47,6 +47,7 @@ cpg pg 0 20f
 .tran {period/20} {stop_cycles*period} 0 {period/20}
 
 .control
+* RELEASE STOP
 run
 set wr_singlescale
 set wr_vecnames

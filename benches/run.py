@@ -309,7 +309,7 @@ def pg_sag(setting):
 
 STEP_CASES = {
     # -14 to 0 dBm in 1 us: runs until the clamp has taken the peak and the shunt regulates
-    "rise": dict(a0=emf(-14), a1=emf(0), vstart=1.25, pg_high=1, dead=0, stop_cycles=8000),
+    "rise": dict(a0=emf(-14), a1=emf(0), vstart=1.25, pg_high=1, dead=0, stop_cycles=12000),
     # 0 dBm on a dead tag: every node, the bias and the reference start at 0 V
     "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=12000),
     # 0 to -14 dBm from the clamp: runs until the shunt has let go
@@ -322,11 +322,16 @@ SHUNT_ON = 100e-9  # shunt current that shows the clamp regulating
 
 def step_case(setting, code, name):
     params = STEP_CASES[name]
+    swaps = None
+    if name == "fade":
+        # the fade ends where the shunt lets go; one of the eight fingers carries an eighth
+        finger = "@m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]"
+        swaps = {"* RELEASE STOP": f"stop when time > {(STEP_AT + 1) * PERIOD:.6e} when {finger} < {SHUNT_OFF / 8:.3e}"}
     data, _ = spice.run(setting, "rect_step", "step_" + name, dict(trim_params(code), **params),
-                        outputs=["step.txt"])
+                        outputs=["step.txt"], swaps=swaps)
     wave = data["step.txt"]
     cycles = wave["time"] / PERIOD
-    if cycles[-1] < params["stop_cycles"] * 0.999:
+    if cycles[-1] < params["stop_cycles"] * 0.999 and name != "fade":
         raise MeasureError(f"step {name} ended at {cycles[-1]:.0f} cycles")
     return cycles, wave["v(vout)"], wave["v(pg)"], wave["ishunt"]
 
