@@ -162,7 +162,7 @@ def rect_ratio(setting):
     rise, _ = corner_trips(setting, code, untrimmed)
     settled = {}
     for name, guesses, swaps in (("comp", SETTLE_GUESSES, None),
-                                 ("base", (0.10, 0.20), {"xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell":
+                                 ("base", (0.15, 0.50), {"xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell":
                                                          "xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell_base"})):
         settled[name] = settle(setting, name, -14, "1meg", code, rise, guesses, swaps)
         figure(f"settled_{name}_v", settled[name])
