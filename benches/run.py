@@ -219,7 +219,12 @@ def trim_range(setting):
     rises = []
     for code in trim.CODES:
         nominal = trim.nominal(code)
-        rise, _ = ramp(setting, code, nominal - 0.08, nominal + 0.08, nominal + 0.08, f"code{code}")
+        try:
+            rise, _ = ramp(setting, code, nominal - 0.08, nominal + 0.08, nominal + 0.08, f"code{code}")
+        except MeasureError:
+            # a trip outside its code's window is measured over the whole trim range
+            low, high = trim.nominal(trim.CODES[0]) - 0.1, trim.nominal(trim.CODES[-1]) + 0.1
+            rise, _ = ramp(setting, code, low, high, high, f"code{code}_whole")
         rises.append(rise)
         figure(f"rise_code{code}_v", rise)
     figure("span_mv", 1e3 * (rises[-1] - rises[0]))
