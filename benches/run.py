@@ -314,9 +314,9 @@ def pg_sag(setting):
 
 STEP_CASES = {
     # -14 to 0 dBm in 1 us: runs until the clamp has taken the peak and the shunt regulates
-    "rise": dict(a0=emf(-14), a1=emf(0), vstart=1.25, pg_high=1, dead=0, stop_cycles=12000),
+    "rise": dict(a0=emf(-14), a1=emf(0), vstart=1.25, pg_high=1, dead=0, stop_cycles=10000),
     # 0 dBm on a dead tag: every node, the bias and the reference start at 0 V
-    "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=12000),
+    "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=10000),
     # 0 to -14 dBm from the clamp: runs until the shunt has let go
     "fade": dict(a0=emf(0), a1=emf(-14), vstart=1.70, pg_high=1, dead=0, stop_cycles=8000),
 }

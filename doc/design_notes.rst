@@ -2,8 +2,9 @@ Design notes
 ============
 
 These notes keep each design failure we met, with its cause and the fix, and the attempts on every row
-that is still open. Figures name the deck and corner that made them. They are schematic figures, except
-in the section on the rectifier layout, which says which of its figures come from the extraction.
+that is still open. Figures name the deck and corner that made them. Rectifier and harvester figures say
+whether they come from the schematic core or from the extraction of the drawn core; the monitor, bias and
+limiter are simulated as schematics throughout.
 
 Rectifier
 ---------

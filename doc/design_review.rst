@@ -148,10 +148,10 @@ in the README's results table and in ``doc/design_notes.rst``.
        tag at 0.45 V, and the fade minimum equal to its preset, so the rows passed without the limiter
        acting.
      - medium
-     - The three cases are benches of their own. A rise case runs to 8,000 cycles (12,000 for the dead tag)
-       and fails unless the peak lies at least 400 cycles before the end and the shunt carries at least
-       100 nA over the last 200 cycles. The fade runs until the shunt current is below 1 nA, where
-       fade_margin and fade_pg are taken, and fails if that never happens within 4,000 cycles.
+     - The three cases are benches of their own. A rise case runs to 10,000 cycles and fails unless the
+       peak lies at least 400 cycles before the end and the shunt carries at least 100 nA over the last
+       200 cycles. The fade stops where the shunt current falls below 1 nA, where fade_margin and fade_pg
+       are taken, and fails if that never happens within 8,000 cycles.
      - ``rect_step_rise``, ``rect_step_dead`` and ``rect_step_fade`` at every corner, each printing the
        shunt current at its end (extracted core).
    * - T3
@@ -224,8 +224,8 @@ in the README's results table and in ``doc/design_notes.rst``.
    * - T11
      - Running the fade until VOUT settles takes about 42,000 cycles at ss_cold, about 380 CPU minutes.
      - medium
-     - The fade ends when the shunt current falls below 1 nA, capped at 4,000 cycles, and the three step
-       cases run as separate benches so that they run side by side.
+     - The fade ends when the shunt current falls below 1 nA (an ngspice stop on the shunt current), capped
+       at 8,000 cycles, and the three step cases run as separate benches so that they run side by side.
      - CPU time per bench and corner in ``doc/design_notes.rst``.
    * - T12
      - At ss_cold a sag to 0.90 to 1.00 V escapes a re-arm placed at 0.9 V, and a bench that only checks
