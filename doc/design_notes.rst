@@ -659,7 +659,8 @@ Failures met while drawing:
   its label named a separate piece and LVS reported vout short of a gate and a drain. The pin now sits
   on the drain bar.
 
-Figures of ``signoff run signoff/rect_core.toml`` on the extracted core:
+Figures of ``signoff run signoff/rect_core.toml`` in the CI run of this revision, on the extracted core
+with the even pump capacitors at 11 um:
 
 .. list-table::
    :header-rows: 1
@@ -669,46 +670,21 @@ Figures of ``signoff run signoff/rect_core.toml`` on the extracted core:
    * - DRC, Magic full rules and the kit's KLayout deck
      - 0 errors
    * - LVS, netgen
-     - match (12 transistors, 11 MIM capacitors, 14 nets)
+     - match
    * - Area
-     - 7,355 um2 (192 um by 38.3 um)
+     - 7,355 um2
    * - Wiring capacitance (rect_core.wiring_fF)
-     - 347 fF
+     - 357 fF
    * - Fault missing_via (node 7's via2 left out)
      - caught by LVS
+   * - core_m14dbm_1meg, drift from the 1.25 V hold
+     - 34.0 mV/us (tt), 8.52 mV/us (ss_cold), 15.8 mV/us (ff_hot)
 
-The extraction puts 20.5 fF from rf to gnd, against the 30 fF that CWRF estimated, and a further 13.8 fF
-from rf to each odd node, the fringe of the MIM top plate beyond capm, in parallel with each 0.29 pF pump
-capacitor (83 fF in all). The stage nodes carry 11 to 30 fF to gnd, against the 30 fF estimates. The
-small-signal deck ``benches/core_cin.spice`` (bench core_cin, 915 MHz, vout held at 1.25 V, no RF drive)
-gives an rf input capacitance of 254 fF for the extraction
-(``signoff sim signoff/rect_core.toml core_cin --corner tt``) and 144 fF for the schematic without wire
-loads (the same with ``--schematic``). Run by hand on the schematic as it stood with its estimates, the deck
-gives 314 fF. The stage-node loads count for most of it, because each odd node's capacitance to gnd is in
-series with its pump capacitor. The L-match was tuned on the schematic with its estimates, so the drawn core
-sees it about 60 fF off, and it has not been tuned again on the extraction.
-
-core_m14dbm_1meg in the same run, extracted core alone behind the L-match into 1 MOhm and 50 pF:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Window mean (V)
-     - Drift (mV/us)
-   * - tt
-     - 1.24209, 7.91 mV below the hold
-     - not reported, the bench reports failure
-   * - ss_cold
-     - 1.23442, 15.58 mV below the hold
-     - not reported, the bench reports failure
-   * - ff_hot
-     - 1.24439, 5.61 mV below the hold
-     - not reported, the bench reports failure
-
-The row fails at every corner because the core's input capacitance has moved further from the match. With L1
-set by hand to 116 nH and R1 to 22.23 Ohm in ``benches/lmatch.spice``, the same bench
-(``signoff sim signoff/rect_core.toml core_m14 --corner ...``) meets the row on the extraction at tt (33.8
-mV/us), ss_cold (7.07 mV/us) and ff_hot (17.7 mV/us). Over 98 to 122 nH in 6 nH steps, the previous wiring
-came no closer at ss_cold than 1.30 mV below the hold (at 110 nH). The file keeps 98 nH until the match is
-retuned on the extraction.
+The extraction puts about 20 fF from rf to gnd and a further 13.8 fF from rf to each odd node, the fringe
+of the MIM top plate beyond capm, in parallel with each 0.29 pF pump capacitor. The stage nodes carry 11 to
+32 fF to gnd. The small-signal deck ``benches/core_cin.spice`` (bench core_cin, 915 MHz, vout held at
+1.25 V, no RF drive) gave an rf input capacitance of 254 fF for the extraction with 10 um even capacitors
+(``signoff sim signoff/rect_core.toml core_cin --corner tt``) and 314 fF for the schematic with its first
+estimates of 30 fF a node, so the L-match was tuned once more on the extraction (119 nH, see
+``benches/lmatch.spice``). The schematic's wire-load estimates, which only rect_ratio and rect_base still
+use, are now back-annotated from this extraction (``benches/rect_core_loads.spice``).

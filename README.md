@@ -15,57 +15,62 @@ a trimmed power-good comparator and a shunt limiter. There is no other supply an
 
 ## Results
 
-All figures are schematic figures from one `signoff run signoff/bukwell.toml` of this revision (the
-full CI run; nothing is drawn or extracted yet). A figure at ss_cold or ff_hot is given where the row runs
-there. Rows with mismatch give the range over 30 fixed-seed samples. The monitor rows (pg_trim, trim_range,
-pg_range, iq and pg_sag) come from `signoff sim` runs of those benches after the cross-coupled comparator
-and the brown-out re-arm went in.
+Every figure below comes from the `signoff run` that `.ci/run` makes on a clean clone of this revision
+(`signoff/bukwell.toml` and `signoff/rect_core.toml`). Rows marked E simulate rect_core from the
+extraction of its drawn layout, with every other cell as its schematic; rows marked S are schematic
+throughout (block benches without the rectifier, and comp_over_base, which the specification states on
+schematics). Rows with mismatch give the range over 30 fixed-seed samples.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| vout_m14dbm_1meg: drift from a 1.25 V hold, -14 dBm, 1 MΩ | ≥ 0 mV/µs | 26.0 | 4.07 | 9.33 | rect_m14 | E | met |
+| eff_m10dbm_250k: drift from a 1.2247 V hold, -10 dBm, 250 kΩ | ≥ 0 mV/µs | 3.04 | 6.07 | fails: window 27.8 mV below the hold | rect_m10 | E | open at ff_hot |
+| comp_over_base: settled output over the baseline's | ≥ 1.3 | 4.64 (1.555 V over 0.335 V) | | | rect_ratio | S | met |
+| vout_0dbm_1meg: mean VOUT at 0 dBm | ≤ 1.95 V | 1.756 | 1.823 | 1.682 | rect_p0 | E | met |
+| vout_m17dbm_1meg (stretch): drift from 1.25 V, -17 dBm | ≥ 0 mV/µs | fails: window 9.2 mV below the hold | | | rect_m17 | E | printed |
+| main_tt: PG over VOUT, whole harvester, -14 dBm | ≥ 0.9 | 0.990 (PG after 6,692 cycles) | | | whole | E | met |
+| main: the same at every corner | ≥ 0.9 | 0.990 | 0.990 (16,553 cycles) | 0.991 (5,806 cycles) | whole | E | met |
+| pg_rise_trimmed | 1.16 to 1.24 V | 1.186 to 1.214 | 1.192 to 1.216 | 1.175 to 1.202 | pg_trim | S | met |
+| pg_hysteresis | 60 to 160 mV | 83.7 to 112.3 | 71.2 to 100.1 | 74.3 to 102.3 | pg_trim | S | met |
+| pg_untrimmed_sigma (printed) | none | 27.9 mV | 28.7 mV | 26.9 mV | pg_trim | S | printed |
+| trim_span | ≥ 400 mV | 410.7 | | | trim_range | S | met |
+| trim_step | ≤ 28 mV | 27.67 | | | trim_range | S | met |
+| pg_low: highest PG/VOUT below the trip | ≤ 0.1 | 3.4e-5 | 1.2e-4 | 1.6e-5 | pg_range | S | met |
+| pg_high: lowest PG/VOUT above the trip | ≥ 0.9 | 0.999 | 1.000 | 1.000 | pg_range | S | met |
+| iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 237.5 | | | iq | S | met |
+| limiter_phase_margin: least of 31 cases | ≥ 45° | 61.8 | 49.5 | 53.5 | lim_loop | S | met |
+| bias_startup: bias after a 10 ms ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start | S | met |
+| model_agreement | ≤ 8 % | | | | model | | the model is not built yet |
+| core_m14dbm_1meg (rect_core.toml): core alone, drift from 1.25 V | ≥ 0 mV/µs | 34.0 | 8.52 | 15.8 | core_m14 | E | met |
+
+At -14 dBm into 1 MΩ at tt, the settled output is 1.583 V (6.3 % efficiency), from three holds that bracket
+it in the same run of `whole`. rect_core passes DRC (Magic and the kit's KLayout deck) and LVS, with 357 fF of wiring capacitance and an
+area of 7,355 µm².
+
+Rows of the project's own configuration, from the reviews of the plan and of the first build:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| vout_m14dbm_1meg: drift from 1.25 V, -14 dBm, 1 MΩ | ≥ 0 mV/µs | 13.0 | fails: window 8.7 mV below the hold | 12.9 | rect_m14 | open at ss_cold |
-| eff_m10dbm_250k: drift from 1.2247 V, -10 dBm, 250 kΩ | ≥ 0 mV/µs | 20.9 | 2.9 | fails: window 30.8 mV below the hold | rect_m10 | open at ff_hot |
-| comp_over_base: compensated over baseline output | ≥ 1.3 | 11.0 (1.58 V over 0.144 V) | | | rect_ratio | met |
-| vout_0dbm_1meg: mean VOUT at 0 dBm | ≤ 1.95 V | 1.737 | 1.821 | 1.659 | rect_p0 | met |
-| vout_m17dbm_1meg (stretch): drift from 1.25 V, -17 dBm | ≥ 0 mV/µs | fails: window 15.7 mV below the hold | | | rect_m17 | printed |
-| main_tt: PG over VOUT, whole harvester, -14 dBm | ≥ 0.9 | 1.00 (VOUT 1.293 V, 4.2 % efficiency) | | | whole | met |
-| main: the same at every corner | ≥ 0.9 | 1.00 | 0.00 (VOUT 1.133 V) | 1.00 | whole | open at ss_cold |
-| pg_rise_trimmed | 1.16 to 1.24 V | 1.186 to 1.214 | 1.192 to 1.216 | 1.175 to 1.202 | pg_trim | met |
-| pg_hysteresis | 60 to 160 mV | 83.6 to 112.2 | 71.2 to 99.9 | 74.3 to 102.2 | pg_trim | met |
-| pg_untrimmed_sigma (printed) | none | 27.9 mV | 28.7 mV | 26.9 mV | pg_trim | printed |
-| trim_span | ≥ 400 mV | 410.5 | | | trim_range | met |
-| trim_step | ≤ 28 mV | 27.65 | | | trim_range | met |
-| pg_low: highest PG/VOUT below the trip | ≤ 0.1 | 7.4e-5 | 8.0e-5 | 1.6e-5 | pg_range | met |
-| pg_high: lowest PG/VOUT above the trip | ≥ 0.9 | 0.999 | 0.998 | 1.000 | pg_range | met |
-| iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 237.5 | | | iq | met |
-| limiter_phase_margin: least of 31 cases | ≥ 45° | 60.9 | 49.3 | 52.3 | lim_loop | met |
-| bias_startup: bias after a 10 ms ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start | met |
-| model_agreement | ≤ 8 % | | | | model | the model is not built yet |
+| step_peak: peak VOUT, -14 to 0 dBm in 1 µs | ≤ 1.95 V | 1.844 | 1.910 | 1.777 | rect_step_rise | E |
+| dead_peak: peak VOUT, 0 dBm on a dead tag | ≤ 1.95 V | 1.047 | 1.196 | fails: still rising with VREF | rect_step_dead | E |
+| fade_margin: least VOUT above the falling trip, 0 to -14 dBm | ≥ 0 mV | 516 | 637 | 387 | rect_step_fade | E |
+| fade_pg: PG/VOUT through the fade | ≥ 0.9 | 1.000 | 1.000 | 1.000 | rect_step_fade | E |
+| pg_fast_rise: PG/VOUT on fast rises to 1.05 and 1.15 V | ≤ 0.1 | 3.6e-6 | 2.0e-5 | 9.0e-6 | pg_range | S |
+| sag_pg_low: PG/VOUT held below the trip after sags to 0.3 to 0.97 V | ≤ 0.1 | 1.8e-3 | 1.2e-2 | 3.4e-4 | pg_sag | S |
+| sag_pg_high: PG/VOUT after the ramp above the trip that follows | ≥ 0.9 | 1.000 | 1.000 | 1.000 | pg_sag | S |
+| bias_start_dc: bias after a 10 s ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow | S |
+| bias_restart: bias after a sag to 0.3 V | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow | S |
+| limiter_clamp: settled VOUT at 100 µA, 30 samples | ≤ 1.95 V | 1.658 to 1.830 | 1.741 to 1.926 | 1.581 to 1.749 | lim_clamp | S |
+| gate_parity: forward over reverse charge, one PMOS stage | ≥ 1 | 4.22 | | | rect_stage | S |
+| conversion_m14 (printed budget) | ≥ 6.1 % | 14.4 | 7.6 | 10.0 | rect_match | E |
+| conversion_m10 (printed budget) | ≥ 8.4 % | 10.0 | 10.3 | 6.1 | rect_match | E |
 
-Rows of the project's own configuration, from the second review of the plan:
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| step_peak: peak VOUT, -14 to 0 dBm | ≤ 1.95 V | 1.854 | 1.898, still rising at 8,000 cycles | 1.782 | rect_step_rise |
-| dead_peak: peak VOUT, dead tag at 0 dBm | ≤ 1.95 V | 1.044 | 1.194 | 0.918, still rising with VREF at 12,000 cycles | rect_step_dead |
-| fade_margin: least VOUT above the falling trip, 0 to -14 dBm | ≥ 0 mV | 511 | 641 | 380 | rect_step_fade |
-| fade_pg: PG/VOUT through the fade | ≥ 0.9 | 1.000 | 1.000 | 1.000 | rect_step_fade |
-| pg_fast_rise: PG/VOUT on fast rises to 1.05 and 1.15 V | ≤ 0.1 | 2.4e-6 | 2.0e-5 | 6.0e-6 | pg_range |
-| sag_pg_low: PG/VOUT held below the trip after sags to 0.3 to 0.97 V | ≤ 0.1 | 1.8e-3 | 1.2e-2 | 3.4e-4 | pg_sag |
-| sag_pg_high: PG/VOUT after the ramp above the trip that follows | ≥ 0.9 | 0.9997 | 0.9996 | 1.000 | pg_sag |
-| bias_start_dc: bias after a 10 s ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow |
-| bias_restart: bias after a sag to 0.3 V | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow |
-| limiter_clamp: settled VOUT at 100 uA, 30 samples | ≤ 1.95 V | 1.658 to 1.830 | 1.741 to 1.926 | 1.581 to 1.749 | lim_clamp |
-| gate_parity: forward over reverse charge, one PMOS stage | ≥ 1 | 4.22 | | | rect_stage |
-| conversion_m14 (printed budget) | ≥ 6.1 % | 9.68 | 3.93 | 11.56 | rect_match |
-| conversion_m10 (printed budget) | ≥ 8.4 % | 11.13 | 9.88 | 6.55 | rect_match |
-
-The three open corner rows come from the rectifier, which is short of current at ss_cold (-14 dBm) and
-ff_hot (-10 dBm). Three recorded attempts are in `doc/design_notes.rst`; `signoff/pending` gives each
-open item with its reason. The iq, lim_loop and lim_clamp figures come from `signoff sim` of those benches
-at each corner, after the limiter gained its dead-tag pull-down, release detector and 1:1 pull-down path.
-The rect_step rows run on the extracted core. dead_peak misses at ff_hot, where the clamp still follows the
-settling VREF at 12,000 cycles, and step_peak at ss_cold, where VOUT still rises at 8,000 cycles.
+Two rows stay open, each with its analysis in `doc/design_notes.rst`. At ff_hot and -10 dBm the top
+compensated PMOS conduct backward, and five recorded sizings show that a cure costs the -14 dBm rows at
+ss_cold. On a dead tag at ff_hot the clamp follows VREF, which settles slower than the 10,000-cycle run.
+`signoff/pending` gives every open item with its reason. The trim_range rows are judged at tt; at ss_cold
+and ff_hot the schematic gives a largest step of 28.8 mV and a span of 395 mV (`signoff sim` of
+trim_range).
 
 ## Ports of `bukwell`
 
