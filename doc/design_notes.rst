@@ -491,6 +491,74 @@ lies above the clamp, so the shunt draws 7.6 mA there; the row is judged at tt o
 
 iq at tt rose from 197.2 to 237.5 nA, mostly from the 1:1 pull-down path.
 
+Crossings
+---------
+
+``make crossings`` (``benches/crossings.py``, configuration ``benches/crossings.toml``) ran each block's
+shortest bench once at the five crossings of the ranges, on this revision, without mismatch samples. The
+rectifier is the extracted core; the other blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, 0.9 V, 70 C
+     - ff, 0.9 V, 70 C
+     - ff, 1.95 V, 0 C
+     - ss, 0 C, res and cap low
+     - ff, 70 C, res and cap high
+   * - rect_match, -14 dBm conversion (uA at 1.25 V)
+     - 8.8 % (1.78)
+     - 9.3 % (2.00)
+     - 12.0 % (2.62)
+     - 6.0 % (1.31)
+     - 9.0 % (1.90)
+   * - rect_match, -10 dBm conversion (uA at 1.2247 V)
+     - 4.7 % (2.55)
+     - 6.0 % (3.21)
+     - 13.0 % (7.06)
+     - 10.3 % (5.69)
+     - 5.8 % (3.01)
+   * - bias_start (nA)
+     - 17.0
+     - 16.0
+     - 13.5
+     - 16.8
+     - 14.1
+   * - pg_trim, trimmed rise and hysteresis
+     - 1.206 V, 110 mV
+     - 1.173 V, 87 mV
+     - 1.194 V, 93 mV
+     - 1.193 V, 88 mV
+     - 1.185 V, 87 mV
+   * - pg_range, pg_low, pg_high and pg_fast_rise
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - lim_loop, least margin
+     - 63.6 deg
+     - 54.5 deg
+     - 52.3 deg
+     - 52.4 deg
+     - 55.4 deg
+   * - lim_clamp, VOUT at 100 uA
+     - 1.858 V
+     - 1.672 V
+     - 1.692 V
+     - 1.907 V
+     - 1.654 V
+
+Three cases miss, and none is mended yet, so each stands in ``signoff/pending``:
+
+- The -10 dBm current at 70 C falls short wherever the devices are fast or the caps high (2.55 to 3.21 uA
+  against 5.1 uA), the same reverse conduction of XM10 and XM11 as at ff_hot.
+- At ss, 0 C with res and cap low the core gives 1.31 uA at -14 dBm, below the 1.40 uA that 1 MOhm and the
+  monitor need there. Lower MIM capacitance weakens the pump and detunes the match.
+- The limiter clamp sits at 1.907 V without mismatch at ss, 0 C with res low. The 30 ss_cold samples
+  spread from 1.741 to 1.926 V, so samples at this crossing may pass 1.95 V. They were not run there.
+
 Bench CPU time
 --------------
 
