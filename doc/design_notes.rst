@@ -563,9 +563,11 @@ Bench CPU time
 --------------
 
 CPU seconds a corner, from the ``cpu time`` line that ``benches/run.py`` writes into each command bench's
-signoff log (``build/signoff/bukwell/spec/BENCH/CORNER/command.log``) in the full ``signoff run`` of this
-revision; the plain decks print no time, so their figures are the user time of ``signoff sim`` for that
-deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
+signoff log (``build/signoff/bukwell/spec/BENCH/CORNER/command.log``), in a full ``.ci/run`` on a clean
+clone of the revision before the power-step rise cases were capped at 10,000 cycles (they ran 12,000 there).
+pg_trim is the sum of its 30 mismatch samples. The plain decks print no time; rect_match, lim_loop and
+lim_clamp (30 samples) take under a minute a corner, and bias_start, bias_start_slow and rect_stage a few
+seconds.
 
 .. list-table::
    :header-rows: 1
@@ -575,98 +577,67 @@ deck and corner alone. pg_trim is the sum of its 30 mismatch samples.
      - ss_cold
      - ff_hot
    * - rect_m14
-     - 120
-     - 121
-     - 121
+     - 187
+     - 188
+     - 190
    * - rect_m10
-     - 130
-     - 128
-     - 124
+     - 258
+     - 247
+     - 220
    * - rect_m17
-     - 122
+     - 186
      -
      -
    * - rect_p0
-     - 362
-     - 378
-     - 346
+     - 569
+     - 619
+     - 546
    * - rect_ratio
-     - 475
+     - 1110
      -
      -
    * - rect_step_rise
-     - 584
-     - 633
-     - 543
+     - 854
+     - 901
+     - 797
    * - rect_step_dead
-     - 1032
-     - 1129
-     - 1083
+     - 938
+     - 953
+     - 933
    * - rect_step_fade
-     - 405
-     - 368
-     - 381
-   * - whole
-     - 318
-     - 324
-     - 318
-   * - pg_trim (30 samples)
-     - 325
-     - 364
-     - 307
-   * - pg_sag
+     - 400
      - 28
-     - 27
-     - 25
+     - 231
+   * - whole
+     - 967
+     - 861
+     - 406
+   * - pg_trim
+     - 418
+     - 439
+     - 342
    * - trim_range
-     - 48
+     - 50
      -
      -
    * - pg_range
-     - 21
-     - 24
+     - 23
      - 26
+     - 24
    * - iq
      - 7
-     - 9
-     - 10
-   * - rect_match
+     -
+     -
+   * - pg_sag
+     - 29
+     - 28
      - 26
-     - 25
-     - 27
-   * - lim_loop
-     - 49
-     - 64
-     - 46
-   * - lim_clamp (30 samples)
-     - 44
-     - 40
-     - 22
-   * - bias_start
-     - 2
-     - 1
-     - 2
-   * - bias_start_slow
-     - 4
-     - 4
-     - 3
-   * - rect_stage
-     - 1
-     -
-     -
 
-The three rect_step rows come from ``signoff sim`` of each bench alone, on a machine shared with
-other runs, after the dead tag and fade repairs; the fade then ran to 8,000 cycles. lim_loop, lim_clamp
-and iq were timed the same way.
-lim_loop and lim_clamp are the user time of ``signoff sim`` for that bench and corner with the divider,
-bias, reference and comparator as loads. ``make limiter-fast-rise`` takes about 7 CPU seconds a corner (two transients)
-and is not part of CI.
-
-
-pg_trim and pg_sag were timed with ``signoff sim`` after the cross-coupled comparator and the brown-out
-re-arm went in; pg_range, trim_range and iq took within 5 s of the figures above there. The whole run is
-about 5,600 CPU seconds (93 CPU minutes) before pg_sag, under the plan's 180, and the spec check took 870 s
-of wall time on 8 cores. pg_sag adds 80 CPU seconds.
+The command benches add up to 14,000 CPU seconds (233 CPU minutes), and the whole run to about 240 CPU
+minutes, over the plan's 180. The spec check took 2,052 s and ``.ci/run`` 36.5 minutes of wall time on
+8 cores, over the 30-minute aim. The extracted core has 40 transistors where the schematic has 12, and the
+power-step and whole-harvester benches now run to the clamp or to PG, which the first cut never reached.
+Cutting the rise and dead-tag cases to 10,000 cycles removes about 900 CPU seconds.
 
 Loop bench source resistance
 ----------------------------
