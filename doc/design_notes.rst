@@ -559,15 +559,21 @@ Three cases miss, and none is mended yet, so each stands in ``signoff/pending``:
 - The limiter clamp sits at 1.907 V without mismatch at ss, 0 C with res low. The 30 ss_cold samples
   spread from 1.741 to 1.926 V, so samples at this crossing may pass 1.95 V. They were not run there.
 
+- **Dead tag at ff_hot.** With the gate held low until the bias runs, a dead tag at 0 dBm charges, but
+  once the bias runs the clamp sits at 2.43 VREF while VREF still charges its 2 pF filter from 15 nA. At
+  ff_hot rect_step_dead (10,000 cycles, CI run of this revision) finds a local peak of 0.903 V at 6,195
+  cycles and passes dead_peak on it, while a 12,000-cycle run shows VOUT rising again to 0.928 V with
+  VREF. The tag has not reached the 1.70 V clamp by then. A faster VREF start is the fix and is not
+  built yet, so the case stands as its own item in ``signoff/pending``.
+
 Bench CPU time
 --------------
 
 CPU seconds a corner, from the ``cpu time`` line that ``benches/run.py`` writes into each command bench's
 signoff log (``build/signoff/bukwell/spec/BENCH/CORNER/command.log``), in a full ``.ci/run`` on a clean
-clone of the revision before the power-step rise cases were capped at 10,000 cycles (they ran 12,000 there).
-pg_trim is the sum of its 30 mismatch samples. The plain decks print no time; rect_match, lim_loop and
-lim_clamp (30 samples) take under a minute a corner, and bias_start, bias_start_slow and rect_stage a few
-seconds.
+clone of this revision. pg_trim is the sum of its 30 mismatch samples. The plain decks print no time;
+rect_match, lim_loop and lim_clamp (30 samples) take under a minute a corner, and bias_start,
+bias_start_slow and rect_stage a few seconds.
 
 .. list-table::
    :header-rows: 1
@@ -577,67 +583,68 @@ seconds.
      - ss_cold
      - ff_hot
    * - rect_m14
-     - 187
-     - 188
-     - 190
+     - 197
+     - 198
+     - 192
    * - rect_m10
-     - 258
-     - 247
-     - 220
+     - 293
+     - 261
+     - 243
    * - rect_m17
-     - 186
+     - 234
      -
      -
    * - rect_p0
-     - 569
-     - 619
-     - 546
+     - 634
+     - 643
+     - 560
    * - rect_ratio
-     - 1110
+     - 1226
      -
      -
    * - rect_step_rise
-     - 854
-     - 901
-     - 797
+     - 844
+     - 913
+     - 804
    * - rect_step_dead
-     - 938
-     - 953
-     - 933
+     - 890
+     - 916
+     - 863
    * - rect_step_fade
-     - 400
-     - 28
-     - 231
+     - 415
+     - 34
+     - 262
    * - whole
-     - 967
-     - 861
-     - 406
+     - 1116
+     - 912
+     - 424
    * - pg_trim
-     - 418
-     - 439
-     - 342
+     - 390
+     - 426
+     - 483
    * - trim_range
-     - 50
+     - 55
      -
      -
    * - pg_range
-     - 23
      - 26
-     - 24
+     - 27
+     - 25
    * - iq
-     - 7
+     - 8
      -
      -
    * - pg_sag
-     - 29
-     - 28
-     - 26
+     - 42
+     - 47
+     - 42
 
-The command benches add up to 14,000 CPU seconds (233 CPU minutes), and the whole run to about 240 CPU
-minutes, over the plan's 180. The spec check took 2,052 s and ``.ci/run`` 36.5 minutes of wall time on
-8 cores, over the 30-minute aim. The extracted core has 40 transistors where the schematic has 12, and the
-power-step and whole-harvester benches now run to the clamp or to PG, which the first cut never reached.
-Cutting the rise and dead-tag cases to 10,000 cycles removes about 900 CPU seconds.
+The command benches add up to 14,650 CPU seconds (244 CPU minutes), and ``.ci/run`` used 256 CPU minutes,
+over the plan's 180. Its spec check took 2,153 s and the whole run 38.5 minutes of wall time on 8 cores,
+with ``make crossings`` running beside it on two cores for its first 15 minutes, so CI misses the
+30-minute aim. The extracted core has 40 transistors where the schematic has 12, and the power-step and
+whole-harvester benches now run to the clamp or to PG. The power-step benches start only after the locked
+rows' benches, about 15 minutes into the run, and they set its end.
 
 Loop bench source resistance
 ----------------------------
