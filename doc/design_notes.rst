@@ -491,6 +491,13 @@ lies above the clamp, so the shunt draws 7.6 mA there; the row is judged at tt o
 
 iq at tt rose from 197.2 to 237.5 nA, mostly from the 1:1 pull-down path.
 
+- **Dead tag at ff_hot.** With the gate held low until the bias runs, a dead tag at 0 dBm charges, but
+  once the bias runs the clamp sits at 2.43 VREF while VREF still charges its 2 pF filter from 15 nA. At
+  ff_hot rect_step_dead (10,000 cycles, CI run of this revision) finds a local peak of 0.903 V at 6,195
+  cycles and passes dead_peak on it, while a 12,000-cycle run shows VOUT rising again to 0.928 V with
+  VREF. The tag has not reached the 1.70 V clamp by then. A faster VREF start is the fix and is not
+  built yet, so the case stands as its own item in ``signoff/pending``.
+
 Crossings
 ---------
 
@@ -558,13 +565,6 @@ Three cases miss, and none is mended yet, so each stands in ``signoff/pending``:
   monitor need there. Lower MIM capacitance weakens the pump and detunes the match.
 - The limiter clamp sits at 1.907 V without mismatch at ss, 0 C with res low. The 30 ss_cold samples
   spread from 1.741 to 1.926 V, so samples at this crossing may pass 1.95 V. They were not run there.
-
-- **Dead tag at ff_hot.** With the gate held low until the bias runs, a dead tag at 0 dBm charges, but
-  once the bias runs the clamp sits at 2.43 VREF while VREF still charges its 2 pF filter from 15 nA. At
-  ff_hot rect_step_dead (10,000 cycles, CI run of this revision) finds a local peak of 0.903 V at 6,195
-  cycles and passes dead_peak on it, while a 12,000-cycle run shows VOUT rising again to 0.928 V with
-  VREF. The tag has not reached the 1.70 V clamp by then. A faster VREF start is the fix and is not
-  built yet, so the case stands as its own item in ``signoff/pending``.
 
 Bench CPU time
 --------------
