@@ -61,7 +61,8 @@ in the README's results table and in ``doc/design_notes.rst``.
      - An RF step to 0 dBm with a fixed 30 nA limiter tail lets VOUT run to about 3.8 V.
      - high
      - Adaptive limiter tail and a gate node of at most 1 pF.
-     - ``rect_step`` at every corner (row step_peak, own configuration).
+     - ``rect_step_rise`` and ``rect_step_dead`` at every corner, extracted core (rows step_peak and
+       dead_peak): peaks 1.844, 1.910 and 1.777 V on the rise (tt, ss_cold, ff_hot).
    * - R7
      - The 36 MOhm divider's distributed RC inside the limiter loop caps the phase margin below 45 degrees.
      - high
@@ -73,8 +74,8 @@ in the README's results table and in ``doc/design_notes.rst``.
      - rect_p0 starts with the shunt fully on, drains the storage to about 0.4 V and passes "at most 1.95 V".
      - medium
      - rect_p0 fails when the mean of its window is below 1.50 V.
-     - ``rect_p0`` at every corner (1.737, 1.821 and 1.659 V after 8,000 cycles); the fade case of
-       ``rect_step``.
+     - ``rect_p0`` at every corner, extracted core (1.756, 1.823 and 1.682 V after 8,000 cycles);
+       ``rect_step_fade``.
    * - R9
      - 7.5 % conversion at -10 dBm leaves 5.87 % efficiency once the ff_hot monitor current is counted.
      - high
@@ -101,16 +102,18 @@ in the README's results table and in ``doc/design_notes.rst``.
      - A 2.4 pF lead capacitor from VOUT to the shunt gate turns the shunt on with no bias, a gate leak
        returns it low, mirror-gate capacitors in the bias and a 2 pF VREF filter keep VREF from following
        a fast VOUT edge.
-     - ``rect_step`` dead-tag case, row step_peak. With this rectifier 0 dBm delivers only about 10 uA, so
-       the 2,000-cycle case ends at 0.45 V. A block bench with 200 uA into 50 pF peaks at 1.80, 1.89 and
-       1.71 V (tt, ss_cold, ff_hot) on a dead tag and at 1.88, 2.00 and 1.77 V on a biased rise; the
-       ss_cold rise is listed as open.
+     - ``rect_step_dead`` (row dead_peak, extracted core): 1.047, 1.196 and 0.903 V. The lead capacitor
+       once held a dead tag at 0.59 V with the shunt taking all 10 uA; a pull-down held by the bias-sense
+       node now keeps the gate low until the bias runs. At ff_hot the peak is a local one below the
+       1.70 V clamp, because the clamp follows the settling VREF (item dead_tag_ff_hot in the pending
+       list). ``make limiter-fast-rise`` (200 uA in 1 us) stays open: 1.962, 2.149 and 1.905 V.
    * - S2
      - After a fade the tail returns to 30 nA while the shunt gate is still high, so the shunt empties the
        storage below the falling trip.
      - high
      - The boosted tail follows a scaled copy of the shunt current, so it lasts until the shunt is off.
-     - ``rect_step`` fade case, rows fade_margin and fade_pg.
+     - ``rect_step_fade`` until the shunt lets go, rows fade_margin and fade_pg: 516, 637 and 387 mV
+       above the falling trip, PG/VOUT at least 0.9998 (extracted core).
    * - S3
      - PG is released once bias current flows, before VREF settles, and can latch high below the trip.
      - high

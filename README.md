@@ -15,8 +15,9 @@ a trimmed power-good comparator and a shunt limiter. There is no other supply an
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` makes on a clean clone of this revision
-(`signoff/bukwell.toml` and `signoff/rect_core.toml`). Rows marked E simulate rect_core from the
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of revision 99d1d62
+(`signoff/bukwell.toml` and `signoff/rect_core.toml`); the later commits change only documents and the
+pending list. Rows marked E simulate rect_core from the
 extraction of its drawn layout, with every other cell as its schematic; rows marked S are schematic
 throughout (block benches without the rectifier, and comp_over_base, which the specification states on
 schematics). Rows with mismatch give the range over 30 fixed-seed samples.
