@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/run.py
 
-.PHONY: all whole venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise clean
+.PHONY: all whole venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise plots clean
 
 # Whole harvester at -14 dBm into 1 MOhm, typical
 all: whole
@@ -53,6 +53,10 @@ extract: gds
 
 plot: gds
 	$(PYTHON) layout/plot.py
+
+# Datasheet plots from the records in build/records
+plots: venv
+	$(PYTHON) doc/plots.py
 
 signoff: gds
 	@status=0; for config in $(CONFIGS); do \

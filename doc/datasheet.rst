@@ -1,0 +1,802 @@
+Bukwell datasheet
+=================
+
+Bukwell is the 915 MHz RF energy harvester of a battery-less SKY130 sensor tag. It takes power from a
+50 Ohm antenna, stores it as a DC voltage on VOUT and asserts power-good (PG) once VOUT is high enough for the
+tag to run. There is no other supply and no clock, and every block on the chip runs from VOUT.
+
+An off-chip L-match feeds rect_core, a twelve-stage, level-3 back-compensated Dickson rectifier. The gates of
+nfet_01v8 devices 1 to 3 sit on node k+3 and those of pfet_01v8 devices 4 to 11 on node k-4, so each gate
+sees part of the stage voltage and the effective threshold falls. Device 12 stays diode-connected to limit
+reverse leakage, each PMOS has its own n-well on its source, and the pump capacitors are cap_mim_m3_1. A
+nanoamp beta-multiplier bias with a start-up that works at DC feeds a reference (a diode-connected nfet_01v8
+under res_high_po). A 36 MOhm res_high_po divider on VOUT has 16 sub-taps for the power-good comparator,
+which has cross-coupled hysteresis and a 4-bit trim, and one tap (TAP_LIM) for a one-stage amplifier that
+drives an nfet_01v8 shunt that clamps VOUT below 1.95 V.
+
+.. code-block:: text
+
+      50 Ohm source, P_av
+             │
+      L1 119 nH + R1 22.8 Ohm          off-chip L-match (Q 30)
+             ├──── C1 1 fF ──── GND
+             │
+             RF
+             ▼
+      rect_core (12 stages)
+             │
+            VOUT ──┬── cstore 50 pF ─── external storage, optional
+                   ├── divider ──TAP_LIM──────────► limiter (amplifier, nfet shunt on VOUT)
+                   │      └── 16 sub-taps ──► trim tree ──► pg_comp ──► PG
+                   │                              ▲
+                   │                          TRIM[3:0]
+                   ├── bias ──► vref (VREF to pg_comp and limiter)
+                   └── tag load
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Description
+   * - RF
+     - input
+     - From the matching network, referred to GND
+   * - VOUT
+     - inout
+     - Storage node and the only supply of the bias, reference, monitor and limiter
+   * - GND
+     - ground
+     - Substrate and RF return
+   * - PG
+     - output
+     - Power-good, CMOS between GND and VOUT. It is low below the falling threshold, and after start-up or a
+       brown-out it is held low until a ready delay has outlasted the settling of VREF.
+   * - TRIM[3:0]
+     - input
+     - Static threshold code at CMOS levels of VOUT, TRIM3 the most significant bit. A higher code gives a
+       higher threshold, and 1000 is the untrimmed code.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Parameter
+     - Value
+   * - RF frequency
+     - 915 MHz
+   * - Source
+     - 50 Ohm, available power from -14 dBm to 0 dBm (the rows are set at -14, -10 and 0 dBm)
+   * - L-match, off-chip
+     - L1 of 119 nH in series with R1 of 22.8 Ohm (inductor Q of 30), then C1 of 1 fF from RF to GND. The core's
+       own input capacitance provides the shunt capacitance, so C1 only keeps the network in its form. The
+       match was tuned once at -14 dBm, tt, on the extracted core (``benches/lmatch.spice``).
+   * - VOUT
+     - 0.9 V to 1.95 V for the monitor
+   * - On-chip storage
+     - 50 pF (cstore). External storage from none to 10 uF keeps the limiter stable (see the limiter section).
+   * - Load
+     - 1 MOhm for the -14 dBm and 0 dBm rows, 250 kOhm for the -10 dBm row
+   * - Temperature
+     - 0 C to 70 C
+
+The rows are simulated at three corners, or at tt alone where a row says so. vdd is the storage voltage at
+which a block bench powers the bias, reference, monitor and limiter. The rectifier benches set VOUT from the
+row's own hold instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.5 V
+     - 27 C
+     - nominal
+   * - ss_cold
+     - ss
+     - 0.9 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.95 V
+     - 70 C
+     - low
+
+Rows with mismatch run 30 fixed-seed samples at every corner.
+
+Electrical characteristics
+--------------------------
+
+Every figure in the tables below comes from the bench named in its Run column, in the signoff run that
+``.ci/run`` made on a clean clone of revision 99d1d62 (``signoff/bukwell.toml`` and, for core_m14,
+``signoff/rect_core.toml``). Typ is the tt corner, and Min and Max are taken over tt, ss_cold and ff_hot.
+Where a row has mismatch, Min and Max span all 90 samples and Typ is the mean of the 30 tt samples. A row
+judged at tt alone gives Typ only. The Source column says where the transistors come from:
+
+- E: rect_core from the extraction of its drawn layout, every other cell as its schematic.
+- S: schematic throughout.
+- M: the model.
+
+The benches rect_m14, rect_m10, rect_m17, rect_p0, whole and the power steps run the whole harvester from
+the 50 Ohm source, with the monitor and limiter attached and trimmed by the production rule. rect_match and
+core_m14 run the core alone behind the match, and rect_stage a single stage. A drift row passes when the
+mean storage drift over the last 200 RF cycles, after the storage is released from a hold at the row's
+voltage, is not negative. Efficiency is the load power over the available power, and conversion is the
+output power over the power that the core receives.
+
+.. list-table:: Rectifier
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+     - Source
+   * - Storage drift from a 1.25 V hold
+     - -14 dBm, 1 MOhm
+     - 4.07
+     - 26.0
+     - 26.0
+     - mV/us
+     - rect_m14
+     - E
+   * - Storage drift from a 1.2247 V hold (6 uW in the load)
+     - -10 dBm, 250 kOhm
+     - fails at ff_hot [#m10]_
+     - 3.04
+     - 6.07
+     - mV/us
+     - rect_m10
+     - E
+   * - Storage drift from a 1.25 V hold (stretch)
+     - -17 dBm, 1 MOhm, tt
+     -
+     - fails [#m17]_
+     -
+     - mV/us
+     - rect_m17
+     - E
+   * - Mean VOUT over the last 200 cycles
+     - 0 dBm, 1 MOhm, from a 1.95 V preset
+     - 1.682
+     - 1.756
+     - 1.823
+     - V
+     - rect_p0
+     - E
+   * - Conversion of the received power
+     - -14 dBm, 1.25 V held, core behind the match
+     - 7.61
+     - 14.4
+     - 14.4
+     - \%
+     - rect_match
+     - E
+   * - Conversion of the received power
+     - -10 dBm, 1.2247 V held, core behind the match
+     - 6.15
+     - 9.97
+     - 10.3
+     - \%
+     - rect_match
+     - E
+   * - Settled output over that of the diode-connected baseline
+     - -14 dBm, 1 MOhm, tt (1.555 V over 0.335 V)
+     -
+     - 4.64
+     -
+     -
+     - rect_ratio
+     - S
+   * - Forward over reverse charge a cycle, one compensated PMOS stage
+     - -14 dBm swing, tt
+     -
+     - 4.22
+     -
+     -
+     - rect_stage
+     - S
+   * - Core alone, storage drift from a 1.25 V hold
+     - -14 dBm, 1 MOhm and 50 pF, no monitor or limiter
+     - 8.52
+     - 34.0
+     - 34.0
+     - mV/us
+     - core_m14
+     - E
+
+.. list-table:: Main function
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+     - Source
+   * - PG over VOUT at the end of the run
+     - -14 dBm, 1 MOhm, released from 10 mV below the rising trip
+     - 0.990
+     - 0.990
+     - 0.991
+     -
+     - whole
+     - E
+   * - RF cycles from release until PG rises
+     - as above
+     - 5,806
+     - 6,692
+     - 16,553
+     - cycles
+     - whole
+     - E
+   * - Settled VOUT
+     - -14 dBm, 1 MOhm, tt, from three holds that bracket it
+     -
+     - 1.583
+     -
+     - V
+     - whole
+     - E
+   * - Efficiency at the settled VOUT
+     - as above
+     -
+     - 6.3
+     -
+     - \%
+     - whole
+     - E
+
+.. list-table:: Power-good monitor
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+     - Source
+   * - Rising threshold after trim
+     - 30 samples, each trimmed from its own untrimmed rise at 27 C
+     - 1.175
+     - 1.200
+     - 1.216
+     - V
+     - pg_trim
+     - S
+   * - Hysteresis after trim
+     - as above
+     - 71.2
+     - 100.4
+     - 112.3
+     - mV
+     - pg_trim
+     - S
+   * - Sigma of the untrimmed rising threshold
+     - 30 samples, TRIM[3:0] = 1000, measured at 27 C
+     - 26.9
+     - 27.9
+     - 28.7
+     - mV
+     - pg_trim
+     - S
+   * - Trim span, code 15 rise minus code 0 rise
+     - tt
+     -
+     - 410.7
+     -
+     - mV
+     - trim_range
+     - S
+   * - Largest rise step between adjacent codes
+     - tt
+     -
+     - 27.67
+     -
+     - mV
+     - trim_range
+     - S
+   * - PG low, highest PG over VOUT below the trip
+     - slow ramps up and down between 0.9 V and the threshold
+     - 1.6e-5
+     - 3.4e-5
+     - 1.2e-4
+     -
+     - pg_range
+     - S
+   * - PG high, lowest PG over VOUT above the trip
+     - from the threshold to 1.95 V
+     - 0.9994
+     - 0.9994
+     - 0.9999
+     -
+     - pg_range
+     - S
+   * - PG over VOUT on a fast rise
+     - from 0 V in 20 us, stopping at 1.05 V or 1.15 V
+     - 3.6e-6
+     - 3.6e-6
+     - 2.0e-5
+     -
+     - pg_range
+     - S
+   * - PG over VOUT held below the trip after a sag
+     - sags to 0.3, 0.5, 0.7, 0.92 and 0.97 V, return in 20 us to 10 mV below the rising trip
+     - 3.4e-4
+     - 1.8e-3
+     - 1.2e-2
+     -
+     - pg_sag
+     - S
+   * - PG over VOUT after each sag and a ramp above the trip
+     - ramp to 20 mV above the rising trip, past the ready delay
+     - 0.9996
+     - 0.9997
+     - 1.0000
+     -
+     - pg_sag
+     - S
+
+.. list-table:: Current, bias and limiter
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+     - Source
+   * - Current of the bias, reference, divider, comparator and limiter
+     - VOUT at 1.5 V, tt, averaged over a transient
+     -
+     - 237.5
+     -
+     - nA
+     - iq
+     - S
+   * - Bias current after start-up
+     - VOUT ramped from 0 V to vdd in 10 ms, no initial conditions
+     - 12.5
+     - 15.0
+     - 19.0
+     - nA
+     - bias_start
+     - S
+   * - Bias current after start-up
+     - VOUT ramped from 0 V to vdd in 10 s
+     - 12.5
+     - 15.0
+     - 19.0
+     - nA
+     - bias_start_slow
+     - S
+   * - Bias current after a restart
+     - VOUT sagged to 0.3 V for 2 s and returned to vdd
+     - 12.5
+     - 15.0
+     - 19.0
+     - nA
+     - bias_start_slow
+     - S
+   * - Limiter phase margin, least of 31 cases
+     - shunt current 5 nA to 400 uA, storage 50 pF to 10 uF
+     - 49.5
+     - 61.8
+     - 61.8
+     - deg
+     - lim_loop
+     - S
+   * - Limiter clamp, settled VOUT
+     - 100 uA into the limiter, divider, bias, reference and cstore, 30 samples
+     - 1.581
+     - 1.773
+     - 1.926
+     - V
+     - lim_clamp
+     - S
+
+.. list-table:: Power steps
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+     - Source
+   * - Peak VOUT on a power step
+     - -14 dBm to 0 dBm in 1 us from 1.25 V, 1 MOhm
+     - 1.777
+     - 1.844
+     - 1.910
+     - V
+     - rect_step_rise
+     - E
+   * - Peak VOUT on a dead tag
+     - 0 dBm with every node, the bias and the reference at 0 V, 1 MOhm
+     - 0.903 [#dead]_
+     - 1.047
+     - 1.196
+     - V
+     - rect_step_dead
+     - E
+   * - Least VOUT above the falling trip during a fade
+     - 0 dBm fading to -14 dBm from 1.70 V, until the shunt lets go
+     - 387
+     - 516
+     - 637
+     - mV
+     - rect_step_fade
+     - E
+   * - Least PG over VOUT during the fade
+     - as above
+     - 0.9998
+     - 0.9998
+     - 1.0001
+     -
+     - rect_step_fade
+     - E
+
+.. [#m10] At ff_hot the mean of the window lies 27.8 mV below the 1.2247 V hold, so the bench gives no drift
+   figure there. See eff_m10dbm_250k in the compliance table.
+.. [#m17] The mean of the window lies 9.2 mV below the 1.25 V hold.
+.. [#dead] A local peak at ff_hot, where VOUT follows the still-settling VREF and has not reached the clamp
+   within the run.
+
+Specification compliance
+------------------------
+
+The table holds every row of the specification's locked limits, for the harvester and for rect_core alone,
+and then the project's own rows. A stretch row is printed and gates nothing. The figures are those of the
+electrical characteristics, from the same sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 11 7 34
+
+   * - Row
+     - Requirement
+     - Status
+     - Source
+     - Figure and reason
+   * - vout_m14dbm_1meg
+     - At least 1.25 V into 1 MOhm at -14 dBm, every corner, extracted (drift from a 1.25 V hold of at
+       least 0 mV/us)
+     - met
+     - E
+     - 4.07 mV/us at ss_cold
+   * - eff_m10dbm_250k
+     - At least 6 % efficiency into 250 kOhm at -10 dBm, every corner, extracted (drift from a 1.2247 V hold
+       of at least 0 mV/us)
+     - unmet at ff_hot
+     - E
+     - Met at tt (3.04 mV/us) and ss_cold (6.07 mV/us). At ff_hot the window mean lies 27.8 mV below the
+       hold, because the core delivers 3.36 uA of the 5.1 uA needed there (rect_match, 6.1 % conversion
+       against a budget of 8.4 %). At ff and 70 C the top compensated PMOS (XM10, XM11) stay above threshold
+       in the reverse phase and conduct backward. Every sizing that cuts this reverse charge also cuts the
+       forward current that the -14 dBm rows need at ss_cold. The five recorded attempts and the loss
+       breakdown are in the design notes (Rectifier corners).
+   * - comp_over_base
+     - Settled output of the compensated Dickson at least 1.3 times that of the diode-connected baseline,
+       -14 dBm into 1 MOhm, tt, schematic
+     - met
+     - S
+     - 4.64 (1.555 V over 0.335 V)
+   * - vout_0dbm_1meg
+     - At most 1.95 V at 0 dBm into 1 MOhm, every corner, extracted
+     - met
+     - E
+     - 1.823 V at ss_cold
+   * - vout_m17dbm_1meg
+     - Stretch. At least 1.25 V into 1 MOhm at -17 dBm, tt, extracted
+     - not met
+     - E
+     - The window mean lies 9.2 mV below the 1.25 V hold.
+   * - main_tt
+     - The whole harvester at -14 dBm into 1 MOhm raises power-good (PG over VOUT at least 0.9), tt
+     - met
+     - E
+     - 0.990, PG after 6,692 cycles
+   * - main
+     - The same at every corner
+     - met
+     - E
+     - 0.990 at ss_cold, PG after 16,553 cycles
+   * - pg_rise_trimmed
+     - Rising threshold after trim 1.16 V to 1.24 V, every corner with mismatch
+     - met
+     - S
+     - 1.175 V to 1.216 V over 90 samples
+   * - pg_hysteresis
+     - Hysteresis 60 mV to 160 mV, every corner with mismatch
+     - met
+     - S
+     - 71.2 mV to 112.3 mV over 90 samples
+   * - pg_untrimmed_sigma
+     - Printed. Sigma of the untrimmed rising threshold, measured at 27 C
+     - printed
+     - S
+     - 26.9 mV to 28.7 mV
+   * - trim_span
+     - At least 400 mV from the lowest code to the highest, tt
+     - met
+     - S
+     - 410.7 mV [#trim]_
+   * - trim_step
+     - At most 28 mV between adjacent codes, tt
+     - met
+     - S
+     - 27.67 mV [#trim]_
+   * - pg_low
+     - PG over VOUT at most 0.1 while VOUT lies between 0.9 V and the threshold, every corner
+     - met
+     - S
+     - 1.2e-4 at ss_cold
+   * - pg_high
+     - PG over VOUT at least 0.9 while VOUT lies between the threshold and 1.95 V, every corner
+     - met
+     - S
+     - 0.9994 at tt
+   * - iq_1v5
+     - Reference, monitor and limiter current at most 400 nA at 1.5 V, tt
+     - met
+     - S
+     - 237.5 nA
+   * - limiter_phase_margin
+     - Limiter phase margin at least 45 degrees over its shunt currents and storage capacitors, every corner
+     - met
+     - S
+     - 49.5 degrees at ss_cold (400 uA, 10 nF)
+   * - bias_startup
+     - Bias current at least 2 nA after a storage ramp from 0 V, every corner
+     - met
+     - S
+     - 12.5 nA at ss_cold
+   * - model_agreement
+     - The model's output at -14 dBm into 1 MOhm within 8 % of the extracted transistors, tt
+     -
+     -
+     -
+   * - model_vout
+     - The model's predicted VOUT at -14 dBm into 1 MOhm, typical, at least 1.25 V
+     -
+     -
+     -
+   * - core_m14dbm_1meg
+     - rect_core alone, at least 1.25 V into 1 MOhm and 50 pF at -14 dBm, every corner, extracted
+     - met
+     - E
+     - 8.52 mV/us at ss_cold
+   * - step_peak
+     - Own row. Peak VOUT at most 1.95 V for -14 dBm to 0 dBm in 1 us
+     - met
+     - E
+     - 1.910 V at ss_cold
+   * - dead_peak
+     - Own row. Peak VOUT at most 1.95 V for 0 dBm on a dead tag
+     - met
+     - E
+     - 1.196 V at ss_cold. At ff_hot the row is met on a local peak of 0.903 V, because the clamp follows
+       VREF, which charges its 2 pF filter from 15 nA and settles slower than the run. The tag has not
+       reached the clamp by the end, and a faster VREF start is not built yet.
+   * - fade_margin
+     - Own row. VOUT stays above the falling trip while 0 dBm fades to -14 dBm
+     - met
+     - E
+     - 387 mV at ff_hot
+   * - fade_pg
+     - Own row. PG over VOUT at least 0.9 through the fade
+     - met
+     - E
+     - 0.9998 at ff_hot
+   * - pg_fast_rise
+     - Own row. PG over VOUT at most 0.1 on a rise from 0 V in 20 us that stops at 1.05 V or 1.15 V
+     - met
+     - S
+     - 2.0e-5 at ss_cold
+   * - sag_pg_low
+     - Own row. PG over VOUT at most 0.1 after a sag, while VOUT is held 10 mV below the rising trip
+     - met
+     - S
+     - 1.2e-2 at ss_cold
+   * - sag_pg_high
+     - Own row. PG over VOUT at least 0.9 after each sag, once VOUT ramps 20 mV above the rising trip
+     - met
+     - S
+     - 0.9996 at ss_cold
+   * - bias_start_dc
+     - Own row. Bias current at least 2 nA after a 10 s storage ramp
+     - met
+     - S
+     - 12.5 nA at ss_cold
+   * - bias_restart
+     - Own row. Bias current at least 2 nA after a sag to 0.3 V for 2 s
+     - met
+     - S
+     - 12.5 nA at ss_cold
+   * - limiter_clamp
+     - Own row. Settled VOUT at most 1.95 V with 100 uA into the limiter, every corner with mismatch
+     - met
+     - S
+     - 1.926 V, ss_cold sample 18
+   * - gate_parity
+     - Own row. Forward over reverse charge at least 1 in one compensated PMOS stage, tt
+     - met
+     - S
+     - 4.22
+   * - conversion_m14
+     - Own row, printed budget. rect_core conversion at least 6.1 % at -14 dBm with 1.25 V held
+     - met
+     - E
+     - 7.61 % at ss_cold
+   * - conversion_m10
+     - Own row, printed budget. rect_core conversion at least 8.4 % at -10 dBm with 1.2247 V held
+     - missed at ff_hot
+     - E
+     - 6.15 % at ff_hot, the same reverse conduction as eff_m10dbm_250k
+
+.. [#trim] The trim rows are judged at tt. A separate ``signoff sim`` of trim_range gives a largest step of
+   28.8 mV at ss_cold and a span of 395 mV at ff_hot (schematic). The trimmed-threshold row covers those
+   corners.
+
+The following cases lie outside the rows and are still open:
+
+- At 70 C, -10 dBm converts only 4.7 % to 6.0 % and gives 2.55 uA to 3.21 uA against the 5.1 uA needed, at
+  the crossings of ss at 0.9 V, ff at 0.9 V, and ff with resistors and capacitors high (``make crossings``, E).
+  This is the ff_hot mechanism of eff_m10dbm_250k.
+- At ss, 0 C with resistors and capacitors low, the core gives 1.31 uA at -14 dBm against the 1.40 uA that
+  1 MOhm and the monitor need (``make crossings``, E).
+- At the same crossing the clamp sits at 1.907 V at 100 uA without mismatch (``make crossings``, S).
+  Mismatch samples were not run there, and the ss_cold samples spread to 1.926 V, so samples at this
+  crossing may pass 1.95 V.
+- A 200 uA surge ramped into VOUT in 1 us peaks at 1.962 V (tt), 2.149 V (ss_cold) and 1.905 V (ff_hot)
+  (``make limiter-fast-rise``, S). The rectifier delivers about 10 uA at 0 dBm, so the harvester's own
+  power steps do not reach this case.
+
+Trim procedure
+--------------
+
+The rising threshold is trimmed once in production, at 27 C:
+
+1. Set TRIM[3:0] to 1000 (code 8).
+2. Ramp VOUT slowly through the threshold and record the VOUT at which PG rises. The benches ramp at 20 V/s,
+   where comparator delay moves the trip by well under 1 mV.
+3. Run ``model/trim_code.py`` with that threshold and set TRIM[3:0] to the printed bits.
+
+.. code-block:: text
+
+   $ model/trim_code.py 1.2154
+   code 7  TRIM[3:0] 0111  trimmed rise 1.1880 V at 27 C
+
+The command needs only Python 3.11 or later and runs from any folder. The threshold is given in volts or
+with its unit (``1.2154``, ``1.2154V``, ``1215.4mV`` and ``1215.4 mV`` are the same part). Every
+input-referred error scales with the tap fraction, so the trimmed rise of code c is the untrimmed rise times
+(0.995 + 0.02733 c) / 1.21364. The command picks the code whose predicted rise lies nearest 1.200 V,
+the lower code on a tie. An untrimmed threshold from 1.0021 V to 1.5124 V gets a code within 1.16 V to
+1.24 V. A part outside that range is refused with a message on stderr, no code and exit status 1:
+
+.. code-block:: text
+
+   $ model/trim_code.py 1.6
+   trim_code: untrimmed threshold 1.6 V is out of the trim range, the best code gives 1.31176 V, outside 1.16 to 1.24 V
+
+The pg_trim bench applies the same rule to every mismatch sample, and the trimmed rows of the electrical
+characteristics come from it.
+
+Limiter stability and storage capacitance
+-----------------------------------------
+
+The limiter loop is broken at the shunt gate by a Tian probe in lim_loop, with the divider, bias, reference
+and comparator loading VOUT and the rectifier represented by its output resistance of about 1 MOhm. The
+bench sweeps five shunt currents (5 nA, 1 uA, 10 uA, 100 uA and 400 uA), each with cstore alone and with
+1 nF, 10 nF, 100 nF, 1 uF or 10 uF added outside, and one case fed from the corner supply with cstore alone,
+31 cases in all. The table gives the least phase margin over the five shunt currents for each storage
+capacitor, from the lim_loop figures of the sign-off run (schematic). The shunt current of the least case
+is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - External storage
+     - tt (deg)
+     - ss_cold (deg)
+     - ff_hot (deg)
+   * - none (cstore, 50 pF)
+     - 86.3 (1 uA)
+     - 88.7 (1 uA)
+     - 83.7 (1 uA)
+   * - 1 nF
+     - 61.8 (1 uA)
+     - 64.3 (400 uA)
+     - 53.5 (1 uA)
+   * - 10 nF
+     - 67.8 (400 uA)
+     - 49.5 (400 uA)
+     - 63.0 (100 uA)
+   * - 100 nF
+     - 89.7 (100 uA)
+     - 79.9 (400 uA)
+     - 87.8 (100 uA)
+   * - 1 uF
+     - 91.4 (100 uA)
+     - 91.5 (100 uA)
+     - 91.4 (100 uA)
+   * - 10 uF
+     - 91.9 (100 uA)
+     - 92.0 (400 uA)
+     - 91.9 (100 uA)
+
+Every storage capacitor from cstore alone to 10 uF outside keeps a margin of 49.5 degrees or more at every
+corner and shunt current, so external storage in that range can be used. Larger capacitors were not
+simulated. At ff_hot the 5 nA cases stay below unity loop gain over the whole sweep (gain margin of 98.1 dB
+or more), and so does the supply case at every corner (107.4 dB to 115.7 dB).
+
+Comparator noise
+----------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of the
+power-good comparator is an estimate from a ``.noise`` analysis and is labelled as one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (.noise estimate)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Run
+     - Source
+   * - Noise of the rising threshold, referred to VOUT
+     -
+     -
+     -
+     -
+     -
+     -
+
+Plots
+-----
+
+.. image:: vout_vs_power.png
+
+VOUT and efficiency against available power from the model at each corner, for 1 MOhm and 250 kOhm, with
+the transistor points of the whole harvester at tt as markers.
+
+.. image:: trips_vs_code.png
+
+Rising and falling trips against the trim code, as model lines and transistor markers at each corner.
+
+.. image:: rect_core_layout.png
+
+The drawn rect_core, which every E row simulates from its extraction. In the same sign-off run it passes
+DRC and LVS with an area of 7,355 um2.

@@ -126,6 +126,7 @@ Longer records and the layout have targets of their own:
 |---|---|
 | `make gds`, `make extract` | draw rect_core into `build/gds/`, extract it into `build/extracted/` |
 | `make plot` | redraw `doc/rect_core_layout.png` from the built GDS |
+| `make plots` | redraw the datasheet plots `doc/vout_vs_power.png` and `doc/trips_vs_code.png` from `build/records/` |
 | `make loss` | per-device loss breakdown of the schematic core at ss_cold, -14 dBm and ff_hot, -10 dBm |
 | `make crossings` | each block's shortest bench at the five crossings of the ranges (`benches/crossings.toml`) |
 | `make trim-temperature` | trimmed trips of codes 7 and 8 at 0, 27 and 70 C |
@@ -139,7 +140,7 @@ Longer records and the layout have targets of their own:
 | `signoff/` | configurations (`bukwell.toml` of kind models, `rect_core.toml` of kind analog), locked limits (copied), pending list |
 | `layout/` | `rect_core.py`, which draws rect_core into `build/gds/rect_core.gds`, and `plot.py` |
 | `tests/` | unit tests; `cases/` holds inputs written here, `faults/` the planted faults |
-| `doc/` | design review, design notes, layout plot |
+| `doc/` | datasheet, design review, design notes, layout plot, `plots.py` for the datasheet plots |
 
 ### Production trim
 
