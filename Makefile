@@ -3,13 +3,26 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/run.py
 
-.PHONY: all whole venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise plots clean
+.PHONY: all whole model model-records venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise plots clean
 
-# Whole harvester at -14 dBm into 1 MOhm, typical
-all: whole
+# Whole harvester at -14 dBm into 1 MOhm, typical: PG, then the model against the settled output
+all: whole model
 
 whole: extract
 	BUKWELL_CORNER=tt $(RUN) whole
+
+model: extract
+	BUKWELL_CORNER=tt $(RUN) model
+
+# Model records from -20 to 0 dBm and trips against code at every corner, into build/records
+model-records: extract
+	@mkdir -p build/records
+	@jobs=""; for corner in tt ss_cold ff_hot; do \
+	  BUKWELL_CORNER=$$corner $(RUN) model_records > build/records/model_records_$$corner.log 2>&1 & \
+	  jobs="$$jobs $$!"; \
+	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
+	for corner in tt ss_cold ff_hot; do echo "$$corner:"; cat build/records/model_records_$$corner.log; done; \
+	exit $$status
 
 venv: $(VENV)/ready
 

@@ -33,6 +33,7 @@ cstore vout 0 50p
 .ic v(xdut.n7)={vhold*1.013} v(xdut.n8)={vhold*1.105} v(xdut.n9)={vhold*1.184}
 .ic v(xdut.n10)={vhold*1.258} v(xdut.n11)={vhold*1.168}
 
+.option klu
 .save v(vout)
 .tran {period/20} {stop_cycles*period} 0 {period/20}
 

@@ -23,7 +23,7 @@ cpg pg 0 20f
 
 .ic v(pg)={vdd} v(xmon.xpg.above)={vdd} v(xmon.xpg.ref_drain)={vdd}
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 .save v(vout) v(pg) i(vsup)
 .tran 1u 400u 0 2u
 

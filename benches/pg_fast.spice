@@ -24,7 +24,7 @@ xmon vout 0 pg trim0 trim1 trim2 trim3 monitor
 cpg pg 0 20f
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 .save v(vout) v(pg)
 .tran 0.2u 1m 0 2u uic
 

@@ -28,7 +28,7 @@ cpg pg 0 20f
 .ic v(pg)=0 v(xmon.xpg.above)=0 v(xmon.xpg.tap_drain)={v0}
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 .save v(vout) v(pg)
 .tran 5u {t2}
 

@@ -31,7 +31,7 @@ cpg pg 0 20f
 .ic v(pg)={vhigh} v(xmon.xpg.above)={vhigh} v(xmon.xpg.ref_drain)={vhigh}
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 .save v(vout) v(pg) v(xmon.xpg.ready)
 .tran 1u {t_end} 0 1u
 

@@ -52,7 +52,7 @@ bwatch watch 0 v={stop_on_pg}*(v(pg)-0.99*v(vout))*(time>{(hold_cycles+1)*period
 rwatch watch 0 1meg
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 .save v(vout) v(pg) v(watch)
 .tran {period/20} {stop_cycles*period} 0 {period/20}
 

@@ -17,6 +17,7 @@ rload vout 0 1meg
 * Stage profile settled at tt, -14 dBm, vout held at 1.25 V, so that 3000 cycles reach steady state.
 .ic v(xrect.n1)=0.22 v(xrect.n2)=0.37 v(xrect.n3)=0.60 v(xrect.n4)=0.80 v(xrect.n5)=0.94 v(xrect.n6)=1.13 v(xrect.n7)=1.27 v(xrect.n8)=1.38 v(xrect.n9)=1.48 v(xrect.n10)=1.57 v(xrect.n11)=1.46
 
+.option klu
 .save rf vant#branch vhold#branch
 
 .control

@@ -40,14 +40,21 @@ cpg pg 0 20f
 .ic v(xdut.xrect.n7)={vstart*1.013} v(xdut.xrect.n8)={vstart*1.105} v(xdut.xrect.n9)={vstart*1.184}
 .ic v(xdut.xrect.n10)={vstart*1.258} v(xdut.xrect.n11)={vstart*1.168}
 
+* PEAK WATCH
+* pk follows the highest VOUT, so that a run can stop once VOUT has fallen back from its peak.
+bpk 0 pk i=1e-3*max(v(vout)-v(pk), 0)
+cpk pk 0 1p
+bdrop drop 0 v=v(pk)-v(vout)
+.ic v(pk)={vstart}
+
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 * The eight shunt fingers share gate and drain, so one finger carries an eighth of the shunt current.
-.save v(vout) v(pg) @m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]
+.save v(vout) v(pg) v(drop) @m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]
 .tran {period/20} {stop_cycles*period} 0 {period/20}
 
 .control
-* RELEASE STOP
+* STOP
 run
 set wr_singlescale
 set wr_vecnames

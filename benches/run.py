@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
-from bukwell import measure, spice, trim  # noqa: E402
+from bukwell import harvester, measure, noise, spice, trim  # noqa: E402
 from bukwell.measure import MeasureError  # noqa: E402
 
 FREQUENCY = 915e6
@@ -27,7 +27,8 @@ WHOLE_CYCLES = 30000  # a cap: the run stops once PG rises
 P0_CYCLES = 8000  # within 6 mV of the settled clamp at tt (12,000-cycle run)
 WINDOW = 200
 LOSS_CYCLES = 20
-SETTLE_GUESSES = (1.05, 1.65)  # either side of the settled output at -14 dBm into 1 MOhm, every corner
+COMP_GUESSES = (1.50, 1.60)  # either side of the schematic core's settled output at -14 dBm into 1 MOhm, tt
+BASE_GUESSES = (0.30, 0.37)  # the same for the diode-connected baseline
 SAG_LEVELS = (0.3, 0.5, 0.7, 0.92, 0.97)
 LOOP_CASES = 31  # five shunt currents by six storage capacitors, and VOUT fed from vdd
 
@@ -88,7 +89,7 @@ def corner_trips(setting, code, untrimmed, tag="trimmed"):
 
 # HARVESTER RUNS
 
-def harvester(setting, tag, dbm, vhold, rload, code, pg_high, hold_cycles, stop_cycles, swaps=None,
+def harvester_run(setting, tag, dbm, vhold, rload, code, pg_high, hold_cycles, stop_cycles, swaps=None,
               stop_on_pg=False):
     params = dict(trim_params(code), emf=emf(dbm), vhold=vhold, rload=rload, pg_high=int(pg_high),
                   hold_cycles=max(hold_cycles, 1), stop_cycles=stop_cycles, stop_on_pg=int(stop_on_pg))
@@ -102,7 +103,7 @@ def rect_row(setting, row):
     untrimmed, code = production_code(setting)
     rise, _ = corner_trips(setting, code, untrimmed)
     pg_high = conditions["vhold"] > rise
-    t, vout, pg = harvester(setting, "rect_" + row, conditions["dbm"], conditions["vhold"], conditions["rload"],
+    t, vout, pg = harvester_run(setting, "rect_" + row, conditions["dbm"], conditions["vhold"], conditions["rload"],
                             code, pg_high, HOLD_CYCLES, RECT_CYCLES)
     measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
     drift, mean = measure.held_drift(t, vout, PERIOD, conditions["vhold"], WINDOW)
@@ -125,7 +126,7 @@ def core_m14(setting):
 
 def rect_p0(setting):
     untrimmed, code = production_code(setting)
-    t, vout, pg = harvester(setting, "rect_p0", 0, 1.95, "1meg", code, True, 0, P0_CYCLES)
+    t, vout, pg = harvester_run(setting, "rect_p0", 0, 1.95, "1meg", code, True, 0, P0_CYCLES)
     mean = measure.mean_over(t, vout, PERIOD, WINDOW)
     measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
     if mean < 1.50:
@@ -135,12 +136,12 @@ def rect_p0(setting):
 
 
 def settle(setting, tag, dbm, rload, code, rise, guesses, swaps=None):
-    """Settled output from holds at two guesses that bracket it, refined by a third hold at their secant."""
-    holds = []
-    for vhold in guesses:
+    """Settled output from holds at two guesses, and further out until two neighbours bracket it, by secant."""
+    step = (guesses[1] - guesses[0]) / 2
+    holds = [(vhold, hold_drift(setting, f"{tag}_{vhold:.4f}", dbm, vhold, rload, code, rise, swaps))
+             for vhold in guesses]
+    while (vhold := measure.next_hold(holds, step)) is not None:
         holds.append((vhold, hold_drift(setting, f"{tag}_{vhold:.4f}", dbm, vhold, rload, code, rise, swaps)))
-    first = measure.settled_output(holds)
-    holds.append((first, hold_drift(setting, f"{tag}_{first:.4f}", dbm, first, rload, code, rise, swaps)))
     for vhold, drift in sorted(holds):
         figure(f"drift_{tag}_{int(round(vhold * 1000))}mv", drift)
     return measure.settled_output(holds)
@@ -148,7 +149,7 @@ def settle(setting, tag, dbm, rload, code, rise, guesses, swaps=None):
 
 def hold_drift(setting, tag, dbm, vhold, rload, code, rise, swaps=None):
     """Storage drift after release from a hold; no 1 mV guard, since an upper hold relaxes below itself."""
-    t, vout, pg = harvester(setting, tag, dbm, vhold, rload, code, vhold > rise, HOLD_CYCLES, RECT_CYCLES, swaps)
+    t, vout, pg = harvester_run(setting, tag, dbm, vhold, rload, code, vhold > rise, HOLD_CYCLES, RECT_CYCLES, swaps)
     if vhold >= 0.9:
         measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
     return measure.drift_mv_us(t, vout, PERIOD, WINDOW)
@@ -161,8 +162,8 @@ def rect_ratio(setting):
     untrimmed, code = production_code(setting)
     rise, _ = corner_trips(setting, code, untrimmed)
     settled = {}
-    for name, guesses, swaps in (("comp", SETTLE_GUESSES, None),
-                                 ("base", (0.15, 0.50), {"xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell":
+    for name, guesses, swaps in (("comp", COMP_GUESSES, None),
+                                 ("base", BASE_GUESSES, {"xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell":
                                                          "xdut rf vout 0 pg trim0 trim1 trim2 trim3 bukwell_base"})):
         settled[name] = settle(setting, name, -14, "1meg", code, rise, guesses, swaps)
         figure(f"settled_{name}_v", settled[name])
@@ -173,7 +174,7 @@ def whole(setting):
     untrimmed, code = production_code(setting)
     rise, fall = corner_trips(setting, code, untrimmed)
     vhold = rise - 0.010
-    t, vout, pg = harvester(setting, "whole", -14, vhold, "1meg", code, False, HOLD_CYCLES,
+    t, vout, pg = harvester_run(setting, "whole", -14, vhold, "1meg", code, False, HOLD_CYCLES,
                             HOLD_CYCLES + WHOLE_CYCLES, stop_on_pg=True)
     release = HOLD_CYCLES * PERIOD
     fraction = measure.pg_fraction(vout, pg)
@@ -187,13 +188,6 @@ def whole(setting):
     else:
         measure.pg_settled(t, vout, pg, t[-1] - WINDOW * PERIOD, t[-1])
     figure("pg_frac", float(fraction[-1]))
-
-    # settled output, from holds that bracket it; typical only, to keep CI short
-    if setting.corner != "tt":
-        return
-    settled = settle(setting, "settle", -14, "1meg", code, rise, SETTLE_GUESSES)
-    figure("settled_v", settled)
-    figure("settled_eff_pct", 100 * settled ** 2 / 1e6 / (1e-3 * 10 ** (-14 / 10)))
 
 
 # MONITOR BENCHES
@@ -313,7 +307,7 @@ def pg_sag(setting):
 # STEPS
 
 STEP_CASES = {
-    # -14 to 0 dBm in 1 us: runs until the clamp has taken the peak and the shunt regulates
+    # -14 to 0 dBm in 1 us: runs until the clamp has taken the peak and the shunt regulates, capped
     "rise": dict(a0=emf(-14), a1=emf(0), vstart=1.25, pg_high=1, dead=0, stop_cycles=10000),
     # 0 dBm on a dead tag: every node, the bias and the reference start at 0 V
     "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=10000),
@@ -323,21 +317,24 @@ STEP_CASES = {
 STEP_AT = 200  # cycles before the power step
 SHUNT_OFF = 1e-9  # shunt current below which the fade is over
 SHUNT_ON = 100e-9  # shunt current that shows the clamp regulating
+PEAK_DROP = 0.02  # V below the peak, with the shunt on, that ends a rise case
 
 
 def step_case(setting, code, name):
     params = STEP_CASES[name]
-    swaps = None
+    # one of the eight shunt fingers carries an eighth
+    finger = "@m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]"
+    after = f"time > {(STEP_AT + 1) * PERIOD:.6e}"
     if name == "fade":
-        # the fade ends where the shunt lets go; one of the eight fingers carries an eighth
-        finger = "@m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]"
-        swaps = {"* RELEASE STOP": f"stop when time > {(STEP_AT + 1) * PERIOD:.6e} when {finger} < {SHUNT_OFF / 8:.3e}"}
+        # the fade ends where the shunt lets go
+        stop = f"stop when {after} when {finger} < {SHUNT_OFF / 8:.3e}"
+    else:
+        # a rise ends once VOUT has fallen back from its peak with the shunt regulating
+        stop = f"stop when {after} when v(drop) > {PEAK_DROP} when {finger} > {SHUNT_ON / 8:.3e}"
     data, _ = spice.run(setting, "rect_step", "step_" + name, dict(trim_params(code), **params),
-                        outputs=["step.txt"], swaps=swaps)
+                        outputs=["step.txt"], swaps={"* STOP": stop})
     wave = data["step.txt"]
     cycles = wave["time"] / PERIOD
-    if cycles[-1] < params["stop_cycles"] * 0.999 and name != "fade":
-        raise MeasureError(f"step {name} ended at {cycles[-1]:.0f} cycles")
     return cycles, wave["v(vout)"], wave["v(pg)"], wave["ishunt"]
 
 
@@ -345,15 +342,15 @@ def clamp_peak(setting, code, name):
     """Peak VOUT of a rise case, once the clamp has taken it and the shunt carries the surplus."""
     cycles, vout, pg, shunt = step_case(setting, code, name)
     peak = int(np.argmax(vout))
-    last = cycles >= cycles[-1] - WINDOW
-    regulating = float(np.mean(shunt[last]))
     figure(f"{name}_peak_v", float(vout[peak]))
     figure(f"{name}_peak_cycle", float(cycles[peak]))
-    figure(f"{name}_end_v", float(np.mean(vout[last])))
-    figure(f"{name}_end_shunt_ua", 1e6 * regulating)
-    if cycles[peak] > cycles[-1] - 2 * WINDOW or regulating < SHUNT_ON:
+    figure(f"{name}_end_v", float(vout[-1]))
+    figure(f"{name}_end_cycle", float(cycles[-1]))
+    figure(f"{name}_end_shunt_ua", 1e6 * float(shunt[-1]))
+    if vout[peak] - vout[-1] < PEAK_DROP * 0.99 or shunt[-1] < SHUNT_ON:
         raise MeasureError(f"step {name}: the clamp has not taken the peak within {cycles[-1]:.0f} cycles "
-                           f"(peak {vout[peak]:.3f} V at cycle {cycles[peak]:.0f}, shunt {1e9 * regulating:.1f} nA)")
+                           f"(peak {vout[peak]:.3f} V at cycle {cycles[peak]:.0f}, end {vout[-1]:.3f} V, "
+                           f"shunt {1e9 * shunt[-1]:.1f} nA)")
     return float(vout[peak])
 
 
@@ -439,6 +436,197 @@ def rect_loss(setting, row):
     figure("unaccounted_uw", 1e6 * (received - total - output))
 
 
+# MODEL
+
+MODEL_LEVELS = (-15, -13)  # dBm behind the match, either side of the -14 dBm row
+MODEL_OUTPUTS = (0.6, 0.9, 1.2, 1.4, 1.5, 1.6, 1.7, 1.8)  # V held, finer where the chain's current falls
+RECORD_LEVELS = (-21, -18, -15, -12, -9, -6, -3, 0)
+RECORD_OUTPUTS = (0.3, 0.45, 0.6, 0.9, 1.2, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 1.95)
+DRIVE_CYCLES = 1400  # the held chain settles within 1,000 cycles from its preset profile above 0.6 V
+LOW_DRIVE_CYCLES = 6000  # below 0.6 V the compensation is barely biased and the stage nodes move slowly
+DRIVE_WINDOW = 200
+DRIVE_SETTLED = 0.005  # change of the output current between the last two windows that is reported, relative
+DRIVE_FLOOR = 10e-9  # or absolute, for the nanoamps that the chain gives near 0 V
+SPREAD_LIMIT = 0.005  # V: largest move of the model's VOUT when every held run moves by its last change
+MODEL_CODES = (0, 4, 12, 15)
+REFERENCE_STEP = 0.04  # V either side of the model's VOUT for the first two holds
+REFERENCE_POINTS = ((-17, "1meg", 1e6), (-14, "1meg", 1e6), (-10, "250k", 250e3), (-10, "1meg", 1e6))
+
+
+def core_point(setting, dbm, vhold, longer=1):
+    """One held run of the core behind the match: input amplitude and admittance, output current."""
+    tag = f"drive_{-dbm}dbm_{round(vhold * 1000)}mv"
+    cycles = longer * DRIVE_CYCLES if vhold >= 0.6 else max(LOW_DRIVE_CYCLES, longer * DRIVE_CYCLES)
+    data, _ = spice.run(setting, "core_drive", tag, dict(emf=emf(dbm), vhold=vhold, cycles=cycles),
+                        outputs=["drive.txt"])
+    wave = data["drive.txt"]
+    t = wave["time"]
+    last = (cycles - DRIVE_WINDOW, cycles)
+    before = (cycles - 2 * DRIVE_WINDOW, cycles - DRIVE_WINDOW)
+    current = measure.cycle_mean(t, wave["i(vhold)"], PERIOD, *last)
+    earlier = measure.cycle_mean(t, wave["i(vhold)"], PERIOD, *before)
+    if abs(current - earlier) > max(DRIVE_SETTLED * abs(current), DRIVE_FLOOR):
+        print(f"{tag}: output current still moves, {1e6 * earlier:.4f} then {1e6 * current:.4f} uA")
+    voltage = measure.fundamental(t, wave["v(rf)"], PERIOD, *last)
+    admittance = measure.fundamental(t, wave["i(vsense)"], PERIOD, *last) / voltage
+    return harvester.CorePoint(emf(dbm), vhold, abs(voltage), admittance, current, current - earlier)
+
+
+def core_leakage(setting):
+    """Reverse leakage of the chain at DC, against the storage voltage."""
+    data, _ = spice.run(setting, "core_leak", "leak", outputs=["leak.txt"])
+    wave = data["leak.txt"]
+    return harvester.Table(wave["v-sweep"], -wave["i(vhold)"], "reverse leakage")
+
+
+def monitor_load(setting, code):
+    """Current that the monitor, reference, bias and limiter draw from VOUT at DC, and the storage capacitance."""
+    data, log = spice.run(setting, "mon_dc", "monitor", trim_params(code), outputs=["mon.txt"])
+    wave = data["mon.txt"]
+    return harvester.Table(wave["v-sweep"], -wave["i(vsup)"], "monitor current"), 1e-12 * spice.printed(log, "cstore_pf")
+
+
+def fitted_harvester(setting, code, levels, outputs, dbm, load, longer=1):
+    """The model from block runs at the corner; where the core cannot hold the lowest output, runs at 0 V join."""
+    with open(os.path.join(spice.ROOT, "benches", "lmatch.spice")) as handle:
+        match = harvester.Match.from_netlist(handle.read())
+    points = [core_point(setting, level, vhold, longer) for level in levels for vhold in outputs]
+    monitor, storage = monitor_load(setting, code)
+    leakage = core_leakage(setting)
+    model = harvester.Harvester(match, harvester.Rectifier(points, leakage), monitor, storage)
+    if model.net_current(emf(dbm), outputs[0], load) <= 0:
+        print(f"the core cannot hold {outputs[0]} V at {dbm} dBm: held runs at 0 V join the model")
+        points += [core_point(setting, level, 0.0, longer) for level in levels]
+        model = harvester.Harvester(match, harvester.Rectifier(points, leakage), monitor, storage)
+    return model
+
+
+def model_figures(prediction, tag=""):
+    figure(f"vout{tag}_v", prediction["vout"])
+    figure(f"vout_spread{tag}_mv", 1e3 * prediction["spread"])
+    for number, low in enumerate(prediction["low_states"]):
+        figure(f"low_state{number}{tag}_v", low)
+    figure(f"amplitude{tag}_v", prediction["amplitude"])
+    figure(f"input_resistance{tag}_kohm", 1e-3 * prediction["input_resistance"])
+    figure(f"input_capacitance{tag}_ff", 1e15 * prediction["input_capacitance"])
+    figure(f"core_current{tag}_ua", 1e6 * prediction["current"])
+    figure(f"monitor_current{tag}_na", 1e9 * prediction["monitor_current"])
+    figure(f"leakage{tag}_na", 1e9 * prediction["leakage"])
+    if math.isfinite(prediction["open_circuit"]):
+        figure(f"open_circuit{tag}_v", prediction["open_circuit"])
+    figure(f"ripple{tag}_uv", 1e6 * prediction["ripple"])
+    for part in ("available", "reflected", "inductor", "received", "output_power"):
+        figure(f"{part.replace('_power', '')}{tag}_uw", 1e6 * prediction[part])
+    figure(f"efficiency{tag}_pct", 100 * prediction["efficiency"])
+
+
+def predicted_output(setting, code):
+    """The model's settled VOUT at -14 dBm into 1 MOhm with the monitor's current, and its budget."""
+    prediction = fitted_harvester(setting, code, MODEL_LEVELS, MODEL_OUTPUTS, -14, 1e6).settle(-14, 1e6)
+    print(f"model: {setting.corner}, -14 dBm into 1 MOhm, code {code}")
+    model_figures(prediction)
+    if prediction["spread"] > SPREAD_LIMIT:
+        raise MeasureError(f"the held runs still move: VOUT {prediction['vout']:.4f} V could be "
+                           f"{1e3 * prediction['spread']:.1f} mV away")
+    return prediction
+
+
+def model_output(setting):
+    untrimmed, code = production_code(setting)
+    predicted_output(setting, code)
+
+
+def model(setting):
+    untrimmed, code = production_code(setting)
+    rise, fall = corner_trips(setting, code, untrimmed)
+    figure("rise_v", rise)
+    figure("fall_v", fall)
+
+    # threshold against code
+    residuals = []
+    for other in MODEL_CODES:
+        measured, _ = ramp(setting, other, trim.nominal(other) - 0.1, trim.nominal(other) + 0.1,
+                           trim.nominal(other) + 0.1, f"code{other}_27c", temp=27)
+        residuals.append(measured - harvester.trip(untrimmed, other))
+        figure(f"trip_residual_code{other}_mv", 1e3 * residuals[-1])
+    figure("trip_residual_max_mv", 1e3 * harvester.largest(residuals))
+
+    # comparator noise, a .noise estimate
+    estimate = noise.comparator_noise(setting, code)
+    print("comparator noise at VOUT: a .noise estimate, since ngspice has no periodic noise analysis")
+    figure("noise_rms_uv", estimate["rms_uv"])
+    figure("noise_f3db_hz", estimate["f3db_hz"])
+    figure("noise_band_hz", estimate["f_high_hz"])
+
+    prediction = predicted_output(setting, code)
+
+    # transistor reference
+    guess = prediction["vout"]
+    reference = settle(setting, "reference", -14, "1meg", code, rise,
+                       (max(guess - REFERENCE_STEP, 0.0), guess + REFERENCE_STEP))
+    print("transistors: the whole harvester with the extracted core, settled output from bracketing holds")
+    figure("reference_v", reference)
+    figure("err_pct", 100 * abs(prediction["vout"] - reference) / reference)
+
+
+def model_records(setting):
+    """VOUT and efficiency against available power into 1 MOhm and 250 kOhm, and trips against code."""
+    # a folder of its own, so that a model bench at the same corner can run beside it
+    setting = spice.Setting(setting.header, setting.netlist, os.path.join(setting.workdir, "records"), setting.corner)
+    untrimmed, code = production_code(setting)
+    rise, fall = corner_trips(setting, code, untrimmed)
+    # far from -14 dBm the preset profile is further from the chain's own, so the held runs are longer
+    wide = fitted_harvester(setting, code, RECORD_LEVELS, RECORD_OUTPUTS, -20, 250e3, longer=3)
+    print("model records: dbm load_ohm vout_v efficiency_pct amplitude_v core_current_ua")
+    rows = []
+    for dbm in range(-20, 1):
+        for load in (1e6, 250e3):
+            try:
+                point = wide.settle(dbm, load)
+            except MeasureError as error:
+                print(f"record {dbm} dBm {load:.0f} Ohm: {error}")
+                continue
+            if point["spread"] > SPREAD_LIMIT:
+                print(f"record {dbm} dBm {load:.0f} Ohm: VOUT {point['vout']:.4f} V could be "
+                      f"{1e3 * point['spread']:.1f} mV away, left out")
+                continue
+            rows.append((dbm, load, point["vout"], 100 * point["efficiency"], point["amplitude"], 1e6 * point["current"]))
+            print("record " + " ".join(f"{value:.6g}" for value in rows[-1]))
+    folder = os.path.join(spice.ROOT, "build", "records")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, f"model_{setting.corner}.csv"), "w") as handle:
+        handle.write("# written by benches/run.py model_records (make model-records), from the model\n")
+        handle.write("dbm,load_ohm,vout_v,efficiency_pct,amplitude_v,core_current_ua\n")
+        handle.writelines(",".join(f"{value:.6g}" for value in row) + "\n" for row in rows)
+
+    # transistor points of the whole harvester, typical only
+    if setting.corner == "tt":
+        with open(os.path.join(folder, "reference_tt.csv"), "w") as handle:
+            handle.write("# written by benches/run.py model_records (make model-records): whole harvester, "
+                         "extracted core, settled output from bracketing holds\n")
+            handle.write("dbm,load_ohm,vout_v,efficiency_pct\n")
+            for dbm, rload, load in REFERENCE_POINTS:
+                guess = wide.settle(dbm, load)["vout"]
+                vout = settle(setting, f"reference_{-dbm}dbm_{rload}", dbm, rload, code, rise,
+                              (max(guess - REFERENCE_STEP, 0.0), guess + REFERENCE_STEP))
+                row = (dbm, load, vout, 100 * vout ** 2 / load / harvester.available_power(emf(dbm)))
+                print("reference " + " ".join(f"{value:.6g}" for value in row))
+                handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+
+    # trips: the model's T(c) = T(8) k(8)/k(c) against each code's own ramp
+    _, untrimmed_fall = trips(setting, trim.UNTRIMMED, untrimmed, "untrimmed_fall", temp=27)
+    with open(os.path.join(folder, f"trips_{setting.corner}.csv"), "w") as handle:
+        handle.write("# written by benches/run.py model_records (make model-records): model and transistor trips\n")
+        handle.write("code,model_rise_v,model_fall_v,rise_v,fall_v\n")
+        for other in trim.CODES:
+            measured_rise, measured_fall = trips(setting, other, harvester.trip(untrimmed, other), f"trips_code{other}",
+                                                 temp=27)
+            row = (other, harvester.trip(untrimmed, other), harvester.trip(untrimmed_fall, other),
+                   measured_rise, measured_fall)
+            print("trips " + " ".join(f"{value:.6g}" for value in row))
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+
+
 # LIMITER
 
 def lim_rise(setting):
@@ -502,6 +690,9 @@ BENCHES = {
     "rect_loss_m10": lambda s: rect_loss(s, "m10"),
     "lim_rise": lim_rise,
     "pg_sag": pg_sag,
+    "model": model,
+    "model_output": model_output,
+    "model_records": model_records,
 }
 
 

@@ -498,6 +498,100 @@ iq at tt rose from 197.2 to 237.5 nA, mostly from the 1:1 pull-down path.
   VREF. The tag has not reached the 1.70 V clamp by then. A faster VREF start is the fix and is not
   built yet, so the case stands as its own item in ``signoff/pending``.
 
+Model
+-----
+
+The model (``model/bukwell/harvester.py``) predicts the settled VOUT from block runs that the model bench
+makes at its own corner, and ``benches/run.py model`` compares it with the transistors in the same run.
+It reads as follows.
+
+- The source has the EMF E = sqrt(8 Rs P_av) behind Rs = 50 Ohm. The match is L1 with its loss R1 in
+  series, then C1 at the core's input, read from ``benches/lmatch.spice``. The core's input sees
+  V = E / (1 + Zs Yp), with Zs = Rs + R1 + jwL1 and Yp the core's input admittance plus jwC1. The available
+  power splits into the reflected part, the loss in R1 and the power that the core receives.
+- The core is characterised with its output held (``benches/core_drive.spice``), behind the real source and
+  match, at two drive levels (-15 and -13 dBm) and eight held outputs from 0.6 to 1.8 V. Each run gives the
+  amplitude at RF (the fundamental), the input admittance (fundamental current over voltage) and the mean
+  output current over the last 200 of 1,400 cycles. Between the four nearest runs the pump is a current
+  j(A) behind a conductance g(A), each linear in the amplitude A: I = j(A) - g(A) V - I_leak(V). The input
+  admittance is interpolated the same way.
+- I_leak(V) is the chain's reverse leakage at DC (``benches/core_leak.spice``), 0.25 nA at 0.9 V and 71 nA
+  at 1.8 V at tt.
+- The monitor, reference, bias and limiter draw I_mon(V) from a DC sweep with the production code
+  (``benches/mon_dc.spice``), 238 nA at 1.5 V at tt, against 237.5 nA from the iq transient. Their
+  capacitance at VOUT at 915 MHz (53.9 pF) sets the ripple I/(f C).
+- VOUT settles at the highest held output where I - V/R - I_mon falls through zero, with the amplitude at
+  each V found from the match against the core's admittance at that amplitude.
+- Each held run also gives the change of its current over the last two windows. The model is solved again
+  with every run moved by that change, up and down, and the move of VOUT is printed (vout_spread_mv).
+  The bench fails when it exceeds 5 mV.
+- The rising threshold against trim code is T(c) = T(8) k(8)/k(c), from the untrimmed trip at 27 C. The
+  bench ramps codes 0, 4, 12 and 15 and prints the residuals.
+- The comparator noise is a ``.noise`` estimate (``benches/pg_noise.spice``, ``model/bukwell/noise.py``),
+  because ngspice has no periodic noise analysis. The deck sets VOUT 20 mV below the rising trip on the low
+  branch, and the input-referred density is integrated from 1 Hz to the noise bandwidth of one pole,
+  pi/2 times the -3 dB frequency of the first stage.
+
+The transistor reference is the whole harvester with the extracted core, released from holds 40 mV either
+side of the model's VOUT, and held further out until two neighbouring holds have drifts of opposite signs.
+The settled output is their secant.
+
+Results of ``python3 benches/run.py model`` at tt (our own run of the bench that ``signoff/bukwell.toml``
+lists, on the extraction of ``make extract``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Model VOUT, -14 dBm into 1 MOhm
+     - 1.564 V (spread 0.06 mV)
+   * - Transistors, holds at 1.524 V (+9.39 mV/us) and 1.604 V (-2.19 mV/us)
+     - 1.589 V
+   * - model_agreement (err_pct)
+     - 1.57 %
+   * - Amplitude at RF, input resistance and capacitance
+     - 0.576 V, 6.09 kOhm, 254 fF
+   * - Available, reflected, lost in R1, received by the core
+     - 39.8, 4.40, 8.20, 27.2 uW
+   * - Output power (core current 1.817 uA at 1.564 V)
+     - 2.84 uW, so 6.1 % of the available power reaches the 1 MOhm load
+   * - Monitor current and chain leakage at VOUT
+     - 253 nA, 18 nA
+   * - Ripple at the storage
+     - 37 uV
+   * - Trip residual against T(8) k(8)/k(c), codes 0, 4, 12, 15
+     - -1.87, -0.84, -0.62, -0.87 mV
+   * - Comparator threshold noise at VOUT (.noise estimate), code 8
+     - 663 uV rms, 1 Hz to 66 kHz (f3dB 42 kHz)
+
+The model sits 25 mV below the transistors. At -14 dBm the held current falls from 2.55 uA at 1.5 V to
+1.76 uA at 1.6 V along a curve that bends down, because the upper devices begin to conduct backward, so a
+straight line between the runs gives too little current there and a VOUT that is too low. A scratch fit of
+the same equations to held runs at -16, -14 and -12 dBm every 0.1 V from 0.9 to 1.9 V (2,000 cycles each,
+with rough leakage and monitor tables in place of the bench's sweeps) gave 1.586 V, and the same fit on
+runs every 0.3 V gave 1.552 V, so the spacing near the knee is what sets the agreement. Closer runs there
+were not tried.
+
+The rms threshold noise at code 8 is 617 uV at ss_cold and 678 uV at ff_hot (``python3 -m bukwell.noise
+--code 8`` on our own runs at those corners, schematic). At tt half of the noise power comes from the
+channel noise of the four trim-tree switches in series with the comparator's tap input, a fifth from the
+input pair, a sixth from the bias, and 4 % and 2.5 % from the divider and VREF resistors (ngspice's
+per-device noise summary, read on a scratch run of the deck). The estimate depends on how close to the trip
+the stage is biased: 5, 10, 20 and 50 mV below it give 464, 578, 663 and 732 uV, because the first stage's
+pole falls towards zero at the trip. It is good to about 10 %.
+
+Held runs near 0 V settle slowly. At -14 dBm the held current at 0.3 V wanders between 0.65 and 3.8 uA over
+the first 2,000 cycles before it settles at 3.23 uA, so the bench's outputs start at 0.6 V and runs at 0 V
+join only when the chain cannot hold 0.6 V. The core alone behind the match, released from holds at 0.05
+and 0.15 V into 1 MOhm and 50 pF, drifts -0.05 and +15.3 mV/us (``core_hold`` at tt), so below about 0.1 V
+the chain gives almost nothing. A start from 0 V at -14 dBm is not one of the rows and was not run.
+
+Device 7's planted fault (``tests/faults/device7_gate.patch``) moves XM7's gate to n4 in both the netlist and
+the layout script. On a scratch copy with the patch, LVS matched, the extraction carried XM7's two fingers
+with their gates on n4, and ``model_output`` at tt predicted 0 V: no held output from 0.6 to 1.8 V charges
+against the load, and the runs at 0 V that then join give no net charge either.
+
 Crossings
 ---------
 

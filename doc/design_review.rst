@@ -205,9 +205,10 @@ in the README's results table and in ``doc/design_notes.rst``.
    * - T8
      - main_tt reported VOUT at the end of an 8,000-cycle release, a point on a charging ramp.
      - medium
-     - The settled output comes from holds that bracket it (1.05 V and 1.65 V, then a third hold at their
-       secant). ``whole`` prints it with its efficiency beside PG, and ``make`` runs that bench.
-     - ``whole`` at every corner (settled_v, settled_eff_pct); ``make``.
+     - The settled output comes from holds that bracket it. The model bench holds the whole harvester
+       40 mV either side of the model's VOUT, and further out until two neighbours bracket it, and prints
+       the secant as reference_v beside the model's figure. ``make`` runs whole and then model.
+     - ``model`` at tt (reference_v, err_pct); ``make``.
    * - T9
      - ``make test`` on a fresh machine stopped at a missing pytest, the pending list was not printed on a
        failure, the README promised a delay table that did not exist and described bias_restart twice.
@@ -223,7 +224,7 @@ in the README's results table and in ``doc/design_notes.rst``.
      - The guard stays on the pass/fail drift rows only. ``measure.settled_output`` takes the neighbouring
        pair of holds whose drifts have opposite signs and fails without one.
      - ``tests/test_measure.py``: known answer, both orders, zero drift, holds on one side, an unstable
-       pair and non-finite input; ``rect_ratio`` and ``whole``.
+       pair and non-finite input, and the search for a bracketing pair; ``rect_ratio`` and ``model``.
    * - T11
      - Running the fade until VOUT settles takes about 42,000 cycles at ss_cold, about 380 CPU minutes.
      - medium
@@ -252,9 +253,10 @@ in the README's results table and in ``doc/design_notes.rst``.
    * - T14
      - A patch to the netlist alone would never reach the extracted core that the benches simulate.
      - medium
-     - The device-7 fault will change both the netlist and the layout script.
-     - Not run yet: the fault needs the model's own row and stays in ``signoff/pending`` under
-       fault_device7_gate.
+     - ``tests/faults/device7_gate.patch`` changes both the netlist and the layout script, and
+       ``signoff/bukwell.toml`` builds it with ``make gds`` and expects the own row model_vout to fail.
+     - On a scratch copy, LVS matched and ``model_output`` at tt predicted 0 V. The fault's entry runs in
+       ``signoff run signoff/bukwell.toml``.
    * - Minor
      - The strong-leak enable was four 256 um NMOS gates on ilim, about 4.6 pF on a 15 nA bias node.
      - low

@@ -464,3 +464,61 @@ def test_brownout_bad_input_fails(fault):
         vout[400] = 0.0
     with pytest.raises(MeasureError):
         measure.brownout(t, vout, pg, ready, *times)
+
+
+# HELD BLOCK RUNS
+
+def test_fundamental_known_phasor():
+    period = 1e-9
+    t = np.linspace(0, 10e-9, 2001)
+    v = 0.3 + 0.5 * np.cos(2 * np.pi * t / period) - 0.2 * np.sin(2 * np.pi * t / period)
+    phasor = measure.fundamental(t, v, period, 2, 10)
+    assert phasor.real == pytest.approx(0.5, abs=1e-4)
+    assert phasor.imag == pytest.approx(0.2, abs=1e-4)
+    assert measure.cycle_mean(t, v, period, 2, 10) == pytest.approx(0.3, abs=1e-5)
+
+
+def test_fundamental_of_a_leading_current():
+    # a capacitor's current leads its voltage, so the admittance has a positive imaginary part
+    period = 1e-9
+    t = np.linspace(0, 4e-9, 801)
+    voltage = np.sin(2 * np.pi * t / period)
+    current = 2e-3 * np.cos(2 * np.pi * t / period)
+    admittance = measure.fundamental(t, current, period, 1, 4) / measure.fundamental(t, voltage, period, 1, 4)
+    assert admittance.real == pytest.approx(0, abs=1e-6)
+    assert admittance.imag == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_cycle_mean_uses_its_cycles_only():
+    period = 1.0
+    t = np.linspace(0, 4, 401)
+    v = np.where(t < 2, 1.0, 3.0)
+    assert measure.cycle_mean(t, v, period, 2, 4) == pytest.approx(3.0, abs=0.02)
+    assert measure.cycle_mean(t, v, period, 0, 2) == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("first, last", [(3, 12), (5, 5), (6, 4)])
+def test_cycles_outside_the_wave_fail(first, last):
+    t = np.linspace(5e-9, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(t, np.sin(t), 1e-9, first, last)
+
+
+# BRACKETING SEARCH
+
+def test_next_hold_stops_once_bracketed():
+    assert measure.next_hold([(1.5, 2.0), (1.6, -1.0)], 0.04) is None
+    assert measure.next_hold([(1.6, -1.0), (1.5, 2.0)], 0.04) is None
+
+
+def test_next_hold_steps_the_way_the_drift_points():
+    assert measure.next_hold([(1.50, 2.0), (1.58, 0.5)], 0.04) == pytest.approx(1.66)
+    assert measure.next_hold([(1.58, 0.5), (1.50, 2.0)], 0.04) == pytest.approx(1.66)
+    assert measure.next_hold([(1.50, -0.5), (1.58, -2.0)], 0.04) == pytest.approx(1.42)
+    assert measure.next_hold([(0.02, -0.5), (0.10, -2.0)], 0.04) == 0.0
+
+
+@pytest.mark.parametrize("holds", [[(1.5, 1.0)], [(1.4, 1), (1.5, 1), (1.6, 1), (1.7, 1)], [(0.0, -1), (0.1, -2)]])
+def test_next_hold_gives_up(holds):
+    with pytest.raises(measure.MeasureError):
+        measure.next_hold(holds, 0.04)

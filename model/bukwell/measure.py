@@ -133,6 +133,54 @@ def settled_output(holds):
                        + ", ".join(f"{v:.4f} V {d:+.4g} mV/us" for v, d in ordered))
 
 
+# HELD BLOCK RUNS
+
+def cycles_between(t, period, first, last):
+    """Uniform grid of 50 points a period over cycles first to last, counted from t = 0."""
+    start, stop = first * period, last * period
+    # a saved waveform starts on the first time step at or after its start
+    slack = period / 20
+    if last <= first or t[0] > start + slack or t[-1] < stop - slack:
+        raise MeasureError(f"waveform from {t[0]:.4g} to {t[-1]:.4g} s does not hold cycles {first} to {last}")
+    return np.linspace(start, stop, (last - first) * 50 + 1)
+
+
+def cycle_mean(t, v, period, first, last):
+    """Mean of v over whole cycles first to last."""
+    t, (v,) = _checked(t, v)
+    grid = cycles_between(t, period, first, last)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (grid[-1] - grid[0]))
+
+
+def fundamental(t, v, period, first, last):
+    """Complex peak phasor of v at 1/period over whole cycles, so that v = Re(V exp(jwt))."""
+    t, (v,) = _checked(t, v)
+    grid = cycles_between(t, period, first, last)
+    phase = np.exp(-2j * np.pi * grid / period)
+    return complex(2 * np.trapezoid(np.interp(grid, t, v) * phase, grid) / (grid[-1] - grid[0]))
+
+
+def next_hold(holds, step, most=4):
+    """Next hold voltage in the search for a bracketing pair: None once two neighbours bracket.
+
+    The search steps outward by twice `step` from the hold on the side where the drifts point, never
+    below 0 V, and gives up after `most` holds.
+    """
+    ordered = sorted(holds)
+    if len(ordered) < 2:
+        raise MeasureError("the search starts from two holds")
+    if any(d1 >= 0 >= d2 and d1 != d2 for (_, d1), (_, d2) in zip(ordered, ordered[1:])):
+        return None
+    if len(ordered) >= most:
+        raise MeasureError(f"{len(ordered)} holds and none bracket the settled output: "
+                           + ", ".join(f"{v:.4f} V {d:+.4g} mV/us" for v, d in ordered))
+    if ordered[-1][1] > 0:
+        return ordered[-1][0] + 2 * step
+    if ordered[0][0] <= 0:
+        raise MeasureError("the output discharges even from a 0 V hold")
+    return max(ordered[0][0] - 2 * step, 0.0)
+
+
 # LOOP GAIN
 
 PLATEAU_DEG = 20  # largest phase at the sweep start, from 0 or 180 degrees, still taken as the DC plateau

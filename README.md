@@ -113,9 +113,9 @@ On a fresh machine with the PDK, ngspice, Magic, netgen and signoff (the `chip` 
 everything. Both make their own Python venv under `build/venv` first.
 
 - `make` draws and extracts rect_core, then runs the whole harvester at -14 dBm into 1 MΩ at the typical
-  corner, trimmed by the production rule. It prints the cycles until PG rises, PG over VOUT, and the settled
-  VOUT with its efficiency, taken from three holds that bracket it. It takes about 20 minutes on
-  one core.
+  corner, trimmed by the production rule, and prints the cycles until PG rises and PG over VOUT. It then
+  runs the model bench, which prints the model's settled VOUT with its power budget and the transistors'
+  settled VOUT from two holds that bracket it, with their difference. It takes about 20 minutes on one core.
 - `make test` builds the gm/ID, leakage and inverter delay tables, runs the unit tests, draws rect_core,
   then runs `signoff run` on each configuration in `signoff/`, and prints the pending list whatever the
   result. `.ci/run` installs what this needs (make and the Python venv module) and runs it.
@@ -126,6 +126,8 @@ Longer records and the layout have targets of their own:
 |---|---|
 | `make gds`, `make extract` | draw rect_core into `build/gds/`, extract it into `build/extracted/` |
 | `make plot` | redraw `doc/rect_core_layout.png` from the built GDS |
+| `make model` | the model bench alone at tt: block runs, fit, prediction and the transistor reference |
+| `make model-records` | model records at every corner into `build/records/`: VOUT and efficiency from -20 to 0 dBm into 1 MΩ and 250 kΩ, trips against trim code, and transistor points at tt (about 45 minutes on three cores) |
 | `make plots` | redraw the datasheet plots `doc/vout_vs_power.png` and `doc/trips_vs_code.png` from `build/records/` |
 | `make loss` | per-device loss breakdown of the schematic core at ss_cold, -14 dBm and ff_hot, -10 dBm |
 | `make crossings` | each block's shortest bench at the five crossings of the ranges (`benches/crossings.toml`) |
@@ -136,7 +138,8 @@ Longer records and the layout have targets of their own:
 |---|---|
 | `cells/` | one leaf cell a file, and the tops |
 | `benches/` | ngspice decks, the L-match, and `run.py`, which drives the command benches |
-| `model/bukwell/` | measurements, trim rule, divider generator, table generator, run helpers |
+| `model/bukwell/` | the harvester model (`harvester.py`), the comparator noise estimate (`noise.py`), measurements, trim rule, divider generator, table generator, run helpers |
+| `model/trim_code.py` | the production trim command |
 | `signoff/` | configurations (`bukwell.toml` of kind models, `rect_core.toml` of kind analog), locked limits (copied), pending list |
 | `layout/` | `rect_core.py`, which draws rect_core into `build/gds/rect_core.gds`, and `plot.py` |
 | `tests/` | unit tests; `cases/` holds inputs written here, `faults/` the planted faults |
