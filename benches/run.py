@@ -486,15 +486,16 @@ def monitor_load(setting, code):
     return harvester.Table(wave["v-sweep"], -wave["i(vsup)"], "monitor current"), 1e-12 * spice.printed(log, "cstore_pf")
 
 
-def fitted_harvester(setting, code, levels, outputs, dbm, load, longer=1):
-    """The model from block runs at the corner; where the core cannot hold the lowest output, runs at 0 V join."""
+def fitted_harvester(setting, code, levels, outputs, dbm=None, load=None, longer=1):
+    """The model from block runs at the corner; where the core cannot hold the lowest output at the given
+    power and load, runs at 0 V join."""
     with open(os.path.join(spice.ROOT, "benches", "lmatch.spice")) as handle:
         match = harvester.Match.from_netlist(handle.read())
     points = [core_point(setting, level, vhold, longer) for level in levels for vhold in outputs]
     monitor, storage = monitor_load(setting, code)
     leakage = core_leakage(setting)
     model = harvester.Harvester(match, harvester.Rectifier(points, leakage), monitor, storage)
-    if model.net_current(emf(dbm), outputs[0], load) <= 0:
+    if dbm is not None and model.net_current(emf(dbm), outputs[0], load) <= 0:
         print(f"the core cannot hold {outputs[0]} V at {dbm} dBm: held runs at 0 V join the model")
         points += [core_point(setting, level, 0.0, longer) for level in levels]
         model = harvester.Harvester(match, harvester.Rectifier(points, leakage), monitor, storage)
@@ -576,7 +577,7 @@ def model_records(setting):
     untrimmed, code = production_code(setting)
     rise, fall = corner_trips(setting, code, untrimmed)
     # far from -14 dBm the preset profile is further from the chain's own, so the held runs are longer
-    wide = fitted_harvester(setting, code, RECORD_LEVELS, RECORD_OUTPUTS, -20, 250e3, longer=3)
+    wide = fitted_harvester(setting, code, RECORD_LEVELS, RECORD_OUTPUTS, longer=3)
     print("model records: dbm load_ohm vout_v efficiency_pct amplitude_v core_current_ua")
     rows = []
     for dbm in range(-20, 1):

@@ -466,6 +466,61 @@ output power over the power that the core receives.
      - rect_step_fade
      - E
 
+.. list-table:: Model and settled output, -14 dBm into 1 MOhm, tt
+   :header-rows: 1
+   :widths: 40 14 10 16 10
+
+   * - Parameter
+     - Typ
+     - Unit
+     - Run
+     - Source
+   * - Settled VOUT, transistors (secant of holds at 1.524 and 1.604 V)
+     - 1.589
+     - V
+     - model
+     - E
+   * - Settled VOUT, model
+     - 1.564
+     - V
+     - model, model_output
+     - M
+   * - Efficiency, load power over available power (model)
+     - 6.1
+     - \%
+     - model
+     - M
+   * - Available, reflected, lost in the inductor, received by the core
+     - 39.8, 4.4, 8.2, 27.2
+     - uW
+     - model
+     - M
+   * - Amplitude at RF, core input resistance and capacitance
+     - 0.576, 6.09, 254
+     - V, kOhm, fF
+     - model
+     - M
+   * - Monitor current and chain leakage at the settled VOUT
+     - 253, 18
+     - nA
+     - model
+     - M
+   * - Ripple at the storage, I/(f C) with 53.9 pF
+     - 37
+     - uV
+     - model
+     - M
+   * - Largest residual of T(c) = T(8) k(8)/k(c), codes 0, 4, 12 and 15
+     - -1.87
+     - mV
+     - model
+     - S
+
+The model takes its parameters from block runs of the extracted core with its output held, of its reverse
+leakage at DC and of the monitor's current at DC, all made in the same bench at the same corner
+(``doc/design_notes.rst``, Model). VOUT and efficiency from -20 to 0 dBm at every corner are in the plot
+below, from ``make model-records``.
+
 .. [#m10] At ff_hot the mean of the window lies 27.8 mV below the 1.2247 V hold, so the bench gives no drift
    figure there. See eff_m10dbm_250k in the compliance table.
 .. [#m17] The mean of the window lies 9.2 mV below the 1.25 V hold.
@@ -583,14 +638,14 @@ electrical characteristics, from the same sign-off run.
      - 12.5 nA at ss_cold
    * - model_agreement
      - The model's output at -14 dBm into 1 MOhm within 8 % of the extracted transistors, tt
-     -
-     -
-     -
+     - met
+     - M, E
+     - 1.57 % (model 1.564 V, transistors 1.589 V)
    * - model_vout
-     - The model's predicted VOUT at -14 dBm into 1 MOhm, typical, at least 1.25 V
-     -
-     -
-     -
+     - Own row. The model's predicted VOUT at -14 dBm into 1 MOhm, typical, at least 1.25 V
+     - met
+     - M
+     - 1.564 V
    * - core_m14dbm_1meg
      - rect_core alone, at least 1.25 V into 1 MOhm and 50 pF at -14 dBm, every corner, extracted
      - met
@@ -776,13 +831,19 @@ power-good comparator is an estimate from a ``.noise`` analysis and is labelled 
      - Unit
      - Run
      - Source
-   * - Noise of the rising threshold, referred to VOUT
-     -
-     -
-     -
-     -
-     -
-     -
+   * - Noise of the rising threshold, referred to VOUT, code 8
+     - 663
+     - 617
+     - 678
+     - uV rms
+     - model (tt); ``python3 -m bukwell.noise --code 8`` (ss_cold, ff_hot)
+     - S
+
+The input-referred density is integrated from 1 Hz to pi/2 times the -3 dB frequency of the comparator's
+first stage (42 kHz at tt, 18.5 kHz at ss_cold, 77 kHz at ff_hot), with VOUT 20 mV below the rising trip.
+At tt half of the noise power comes from the trim-tree switches in series with the tap input. Against the
+hysteresis of at least 71 mV the noise is negligible, and against the trimmed window it is small beside
+the trim step.
 
 Plots
 -----

@@ -149,7 +149,13 @@ class Rectifier:
             raise MeasureError("the held runs must fill a grid of two or more drive levels by two or more outputs")
         self.grid = grid
         self.points = points
-        self.amplitudes = min(p.amplitude for p in points), max(p.amplitude for p in points)
+
+    def amplitude_range(self, v):
+        """Lowest and highest amplitude of the drive levels at the held outputs around V."""
+        upper = min(max(int(np.searchsorted(self.outputs, v)), 1), len(self.outputs) - 1)
+        amplitudes = [self.grid[(level, volt)].amplitude for level in self.levels
+                      for volt in self.outputs[upper - 1:upper + 1]]
+        return min(amplitudes), max(amplitudes)
 
     def shifted(self, sign):
         """The same chain with every held run's current moved by its last change, up or down."""
@@ -227,7 +233,7 @@ class Harvester:
         """Amplitude at the core's input, where the match's output meets the core's admittance at that amplitude."""
         def excess(a):
             return self.match.amplitude(peak_emf, self.rectifier.admittance(v, a)) - a
-        return bisect(excess, *self.rectifier.amplitudes, f"input amplitude at {v:.4f} V")
+        return bisect(excess, *self.rectifier.amplitude_range(v), f"input amplitude at {v:.4f} V")
 
     def net_current(self, peak_emf, v, load_ohm):
         a = self.input_amplitude(peak_emf, v)

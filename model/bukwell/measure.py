@@ -54,20 +54,28 @@ def read_loop(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def _checked(t, *signals):
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or len(t) < 2:
-        raise MeasureError("a waveform needs at least two points")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("time is not monotonic")
+def aligned(axis, signals, what):
+    """An axis of two or more points and signals of its length, all as finite arrays."""
+    axis = np.asarray(axis, dtype=float)
+    if axis.ndim != 1 or len(axis) < 2:
+        raise MeasureError(f"a {what} needs at least two points")
+    if not np.all(np.isfinite(axis)):
+        raise MeasureError(f"a {what} point is not finite")
     out = []
     for signal in signals:
         signal = np.asarray(signal, dtype=float)
-        if signal.shape != t.shape:
-            raise MeasureError("signal and time differ in length")
+        if signal.shape != axis.shape:
+            raise MeasureError(f"a {what} column and its axis differ in length")
         if not np.all(np.isfinite(signal)):
-            raise MeasureError("a signal value is not finite")
+            raise MeasureError(f"a {what} value is not finite")
         out.append(signal)
+    return axis, out
+
+
+def _checked(t, *signals):
+    t, out = aligned(t, signals, "waveform")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
     return t, out
 
 

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from bukwell import spice, trim
+from bukwell import measure, spice, trim
 from bukwell.measure import MeasureError
 
 F_LOW_HZ = 1.0  # flicker below 1 Hz moves the threshold more slowly than a start-up, so it counts as drift
@@ -21,19 +21,11 @@ STATE_LIMIT_V = 1e-3  # ref_drain of the pinned op against the ramp at the same 
 
 def spectrum(freq, *columns):
     """Frequency and columns as arrays, or an error unless the frequency is positive and increasing."""
-    freq = np.asarray(freq, dtype=float)
-    if freq.ndim != 1 or len(freq) < 2:
-        raise MeasureError("a spectrum needs at least two frequencies")
-    if not np.all(np.isfinite(freq)) or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+    freq, out = measure.aligned(freq, columns, "spectrum")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
         raise MeasureError("frequency is not positive and increasing")
-    out = []
-    for column in columns:
-        column = np.asarray(column, dtype=float)
-        if column.shape != freq.shape:
-            raise MeasureError("a spectrum column and its frequencies differ in length")
-        if not np.all(np.isfinite(column)) or np.any(column < 0):
-            raise MeasureError("a spectrum value is negative or not finite")
-        out.append(column)
+    if any(np.any(column < 0) for column in out):
+        raise MeasureError("a spectrum value is negative")
     return freq, out
 
 

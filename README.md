@@ -41,12 +41,13 @@ schematics). Rows with mismatch give the range over 30 fixed-seed samples.
 | iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 237.5 | | | iq | S | met |
 | limiter_phase_margin: least of 31 cases | ≥ 45° | 61.8 | 49.5 | 53.5 | lim_loop | S | met |
 | bias_startup: bias after a 10 ms ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start | S | met |
-| model_agreement | ≤ 8 % | | | | model | | the model is not built yet |
+| model_agreement: model against transistors, -14 dBm, 1 MΩ | ≤ 8 % | 1.57 (model 1.564 V, transistors 1.589 V) | | | model | M, E | met |
 | core_m14dbm_1meg (rect_core.toml): core alone, drift from 1.25 V | ≥ 0 mV/µs | 34.0 | 8.52 | 15.8 | core_m14 | E | met |
 
-At -14 dBm into 1 MΩ at tt, the settled output is 1.583 V (6.3 % efficiency), from three holds that bracket
-it in the same run of `whole`. rect_core passes DRC (Magic and the kit's KLayout deck) and LVS, with 357 fF of wiring capacitance and an
-area of 7,355 µm².
+At -14 dBm into 1 MΩ at tt the whole harvester settles at 1.589 V (6.3 % efficiency), the secant of two
+holds that bracket it in the model bench, and the model predicts 1.564 V from the block runs of the same
+bench (M marks a model figure). rect_core passes DRC (Magic and the kit's KLayout deck) and LVS, with 357 fF
+of wiring capacitance and an area of 7,355 µm².
 
 Rows of the project's own configuration, from the reviews of the plan and of the first build:
 
@@ -63,6 +64,7 @@ Rows of the project's own configuration, from the reviews of the plan and of the
 | bias_restart: bias after a sag to 0.3 V | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow | S |
 | limiter_clamp: settled VOUT at 100 µA, 30 samples | ≤ 1.95 V | 1.658 to 1.830 | 1.741 to 1.926 | 1.581 to 1.749 | lim_clamp | S |
 | gate_parity: forward over reverse charge, one PMOS stage | ≥ 1 | 4.22 | | | rect_stage | S |
+| model_vout: the model's settled VOUT, -14 dBm, 1 MΩ | ≥ 1.25 V | 1.564 | | | model_output | M |
 | conversion_m14 (printed budget) | ≥ 6.1 % | 14.4 | 7.6 | 10.0 | rect_match | E |
 | conversion_m10 (printed budget) | ≥ 8.4 % | 10.0 | 10.3 | 6.1 | rect_match | E |
 
@@ -106,6 +108,14 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 every row of `signoff/bukwell.toml` and of the specification's locked limits, which that file includes.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which CI prints at the end of every run, with the reason for each row.
+
+Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, must be caught:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| TRIM bits crossed in the trim tree | `trim_bits.patch` | trim_step |
+| device 7's gate on node 4, in the netlist and the layout script | `device7_gate.patch` | model_vout, on the extraction of the patched layout |
+| the via of one stage node left out of the drawn core | `missing_via.patch` | LVS of rect_core |
 
 ## Use
 
