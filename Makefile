@@ -14,14 +14,17 @@ whole: extract
 model: extract
 	BUKWELL_CORNER=tt $(RUN) model
 
-# Model records from -20 to 0 dBm and trips against code at every corner, into build/records
+# Model records from -20 to 0 dBm and trips against code at every corner, and transistor points at tt,
+# into build/records
 model-records: extract
 	@mkdir -p build/records
 	@jobs=""; for corner in tt ss_cold ff_hot; do \
 	  BUKWELL_CORNER=$$corner $(RUN) model_records > build/records/model_records_$$corner.log 2>&1 & \
 	  jobs="$$jobs $$!"; \
-	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
-	for corner in tt ss_cold ff_hot; do echo "$$corner:"; cat build/records/model_records_$$corner.log; done; \
+	done; \
+	BUKWELL_CORNER=tt $(RUN) reference_points > build/records/reference_points_tt.log 2>&1 & jobs="$$jobs $$!"; \
+	status=0; for job in $$jobs; do wait $$job || status=1; done; \
+	for log in build/records/*.log; do echo "$$log:"; cat $$log; done; \
 	exit $$status
 
 venv: $(VENV)/ready

@@ -443,7 +443,7 @@ MODEL_OUTPUTS = (0.6, 0.9, 1.2, 1.4, 1.5, 1.6, 1.7, 1.8)  # V held, finer where 
 RECORD_LEVELS = (-21, -18, -15, -12, -9, -6, -3, 0)
 RECORD_OUTPUTS = (0.3, 0.45, 0.6, 0.9, 1.2, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 1.95)
 DRIVE_CYCLES = 1400  # the held chain settles within 1,000 cycles from its preset profile above 0.6 V
-LOW_DRIVE_CYCLES = 6000  # below 0.6 V the compensation is barely biased and the stage nodes move slowly
+LOW_DRIVE_CYCLES = 4000  # below 0.6 V the stage nodes wander for up to 2,000 cycles before they settle
 DRIVE_WINDOW = 200
 DRIVE_SETTLED = 0.005  # change of the output current between the last two windows that is reported, relative
 DRIVE_FLOOR = 10e-9  # or absolute, for the nanoamps that the chain gives near 0 V
@@ -570,6 +570,29 @@ def model(setting):
     figure("err_pct", 100 * abs(prediction["vout"] - reference) / reference)
 
 
+def reference_points(setting):
+    """Settled output of the whole harvester at a few powers and loads, each beside the model from its own
+    block runs at levels 1 dB either side."""
+    setting = spice.Setting(setting.header, setting.netlist, os.path.join(setting.workdir, "points"), setting.corner)
+    untrimmed, code = production_code(setting)
+    rise, _ = corner_trips(setting, code, untrimmed)
+    folder = os.path.join(spice.ROOT, "build", "records")
+    os.makedirs(folder, exist_ok=True)
+    rows = []
+    for dbm, rload, load in REFERENCE_POINTS:
+        predicted = fitted_harvester(setting, code, (dbm - 1, dbm + 1), MODEL_OUTPUTS, dbm, load).settle(dbm, load)
+        vout = settle(setting, f"reference_{-dbm}dbm_{rload}", dbm, rload, code, rise,
+                      (max(predicted["vout"] - REFERENCE_STEP, 0.0), predicted["vout"] + REFERENCE_STEP))
+        rows.append((dbm, load, vout, 100 * vout ** 2 / load / harvester.available_power(emf(dbm))))
+        print(f"point {dbm} dBm {rload}: transistors {vout:.4f} V, model {predicted['vout']:.4f} V "
+              f"({100 * (predicted['vout'] - vout) / vout:+.2f} %)")
+    with open(os.path.join(folder, f"reference_{setting.corner}.csv"), "w") as handle:
+        handle.write("# written by benches/run.py reference_points (make model-records): whole harvester, "
+                     "extracted core, settled output from bracketing holds\n")
+        handle.write("dbm,load_ohm,vout_v,efficiency_pct\n")
+        handle.writelines(",".join(f"{value:.6g}" for value in row) + "\n" for row in rows)
+
+
 def model_records(setting):
     """VOUT and efficiency against available power into 1 MOhm and 250 kOhm, and trips against code."""
     # a folder of its own, so that a model bench at the same corner can run beside it
@@ -577,7 +600,7 @@ def model_records(setting):
     untrimmed, code = production_code(setting)
     rise, fall = corner_trips(setting, code, untrimmed)
     # far from -14 dBm the preset profile is further from the chain's own, so the held runs are longer
-    wide = fitted_harvester(setting, code, RECORD_LEVELS, RECORD_OUTPUTS, longer=3)
+    wide = fitted_harvester(setting, code, RECORD_LEVELS, RECORD_OUTPUTS, longer=2)
     print("model records: dbm load_ohm vout_v efficiency_pct amplitude_v core_current_ua")
     rows = []
     for dbm in range(-20, 1):
@@ -599,20 +622,6 @@ def model_records(setting):
         handle.write("# written by benches/run.py model_records (make model-records), from the model\n")
         handle.write("dbm,load_ohm,vout_v,efficiency_pct,amplitude_v,core_current_ua\n")
         handle.writelines(",".join(f"{value:.6g}" for value in row) + "\n" for row in rows)
-
-    # transistor points of the whole harvester, typical only
-    if setting.corner == "tt":
-        with open(os.path.join(folder, "reference_tt.csv"), "w") as handle:
-            handle.write("# written by benches/run.py model_records (make model-records): whole harvester, "
-                         "extracted core, settled output from bracketing holds\n")
-            handle.write("dbm,load_ohm,vout_v,efficiency_pct\n")
-            for dbm, rload, load in REFERENCE_POINTS:
-                guess = wide.settle(dbm, load)["vout"]
-                vout = settle(setting, f"reference_{-dbm}dbm_{rload}", dbm, rload, code, rise,
-                              (max(guess - REFERENCE_STEP, 0.0), guess + REFERENCE_STEP))
-                row = (dbm, load, vout, 100 * vout ** 2 / load / harvester.available_power(emf(dbm)))
-                print("reference " + " ".join(f"{value:.6g}" for value in row))
-                handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
 
     # trips: the model's T(c) = T(8) k(8)/k(c) against each code's own ramp
     _, untrimmed_fall = trips(setting, trim.UNTRIMMED, untrimmed, "untrimmed_fall", temp=27)
@@ -694,6 +703,7 @@ BENCHES = {
     "model": model,
     "model_output": model_output,
     "model_records": model_records,
+    "reference_points": reference_points,
 }
 
 

@@ -251,12 +251,12 @@ output power over the power that the core receives.
      - whole
      - E
    * - Settled VOUT
-     - -14 dBm, 1 MOhm, tt, from three holds that bracket it
+     - -14 dBm, 1 MOhm, tt, from two holds that bracket it
      -
-     - 1.583
+     - 1.589
      -
      - V
-     - whole
+     - model
      - E
    * - Efficiency at the settled VOUT
      - as above
@@ -264,7 +264,7 @@ output power over the power that the core receives.
      - 6.3
      -
      - \%
-     - whole
+     - model
      - E
 
 .. list-table:: Power-good monitor

@@ -565,13 +565,10 @@ lists, on the extraction of ``make extract``):
    * - Comparator threshold noise at VOUT (.noise estimate), code 8
      - 663 uV rms, 1 Hz to 66 kHz (f3dB 42 kHz)
 
-The model sits 25 mV below the transistors. At -14 dBm the held current falls from 2.55 uA at 1.5 V to
-1.76 uA at 1.6 V along a curve that bends down, because the upper devices begin to conduct backward, so a
-straight line between the runs gives too little current there and a VOUT that is too low. A scratch fit of
-the same equations to held runs at -16, -14 and -12 dBm every 0.1 V from 0.9 to 1.9 V (2,000 cycles each,
-with rough leakage and monitor tables in place of the bench's sweeps) gave 1.586 V, and the same fit on
-runs every 0.3 V gave 1.552 V, so the spacing near the knee is what sets the agreement. Closer runs there
-were not tried.
+The model sits 25 mV below the transistors. At -13 dBm the held current falls from 3.13 uA at 1.5 V to
+1.85 uA at 1.6 V, and at -15 dBm from 1.84 to 1.28 uA, along a curve that bends down because the upper
+devices begin to conduct backward. A straight line between the runs then gives too little current inside
+the interval, and so a VOUT that is too low. Closer outputs near the knee were not tried.
 
 The rms threshold noise at code 8 is 617 uV at ss_cold and 678 uV at ff_hot (``python3 -m bukwell.noise
 --code 8`` on our own runs at those corners, schematic). At tt half of the noise power comes from the
@@ -739,6 +736,19 @@ with ``make crossings`` running beside it on two cores for its first 15 minutes,
 30-minute aim. The extracted core has 40 transistors where the schematic has 12, and the power-step and
 whole-harvester benches now run to the clamp or to PG. The power-step benches start only after the locked
 rows' benches, about 15 minutes into the run, and they set its end.
+
+Two changes cut the CPU time of the transient benches without moving their figures:
+
+- The transient decks select KLU (``.option klu``). A 400-cycle run of rect_step at tt took 14.8 s against
+  18.4 and 20.2 s with ngspice's default Sparse solver, and its VOUT agreed to ten digits (1.2789047486 V).
+  The model bench took 391 s against 489 s with the same model and reference figures. The monitor ramps
+  move their trips by up to 0.09 mV (tt, code 8: rising 1.21290 to 1.21293 V, falling 1.11092 to
+  1.11101 V), because the time-step control differs. ``.noise`` stays on Sparse, since KLU breaks it.
+- The rise and dead-tag cases stop once VOUT has fallen 20 mV below its peak while the shunt carries more
+  than 100 nA (a peak follower in ``benches/rect_step.spice`` and an ngspice stop), instead of running
+  10,000 cycles. At tt the rise case still peaks at 1.84384 V at cycle 6,217 and now ends at 6,591 cycles,
+  in 468 s against 844 s. At ff_hot the dead tag peaks at 0.9025 V at cycle 6,180 (0.9026 V at 6,195
+  before) and ends at 6,568 cycles, in 389 s against 863 s.
 
 Loop bench source resistance
 ----------------------------

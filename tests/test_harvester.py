@@ -208,3 +208,13 @@ def test_runs_that_still_move_widen_the_spread():
     # 0.1 uA on a slope of 2 uA/V moves VOUT by 50 mV, either sign of the change
     assert model(0.1e-6).settle(-14, 1e6)["spread"] == pytest.approx(0.05, abs=1e-4)
     assert model(-0.1e-6).settle(-14, 1e6)["spread"] == pytest.approx(0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("field, value", [("current", float("nan")), ("amplitude", 0.0),
+                                          ("admittance", complex(float("inf"), 0)), ("change", float("nan"))])
+def test_rectifier_garbled_run_fails(field, value):
+    points = grid()
+    bad = points[2]
+    points[2] = harvester.CorePoint(**{**bad.__dict__, field: value})
+    with pytest.raises(MeasureError):
+        harvester.Rectifier(points, leakage())

@@ -140,6 +140,10 @@ class Rectifier:
     def __init__(self, points, leakage):
         if len(points) < 4:
             raise MeasureError(f"the rectifier needs four or more held runs, got {len(points)}")
+        for p in points:
+            values = (p.emf, p.vout, p.amplitude, p.admittance.real, p.admittance.imag, p.current, p.change)
+            if not all(math.isfinite(value) for value in values) or p.amplitude <= 0 or p.emf <= 0:
+                raise MeasureError(f"held run at {p.vout} V: a result is missing or not finite")
         self.leakage = leakage
         self.levels = sorted({point.emf for point in points})
         self.outputs = sorted({point.vout for point in points})

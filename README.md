@@ -125,7 +125,7 @@ everything. Both make their own Python venv under `build/venv` first.
 - `make` draws and extracts rect_core, then runs the whole harvester at -14 dBm into 1 MΩ at the typical
   corner, trimmed by the production rule, and prints the cycles until PG rises and PG over VOUT. It then
   runs the model bench, which prints the model's settled VOUT with its power budget and the transistors'
-  settled VOUT from two holds that bracket it, with their difference. It takes about 20 minutes on one core.
+  settled VOUT from two holds that bracket it, with their difference. It takes about 15 minutes on one core.
 - `make test` builds the gm/ID, leakage and inverter delay tables, runs the unit tests, draws rect_core,
   then runs `signoff run` on each configuration in `signoff/`, and prints the pending list whatever the
   result. `.ci/run` installs what this needs (make and the Python venv module) and runs it.
