@@ -589,6 +589,127 @@ the layout script. On a scratch copy with the patch, LVS matched, the extraction
 with their gates on n4, and ``model_output`` at tt predicted 0 V: no held output from 0.6 to 1.8 V charges
 against the load, and the runs at 0 V that then join give no net charge either.
 
+Model records
+-------------
+
+``make model-records`` runs ``benches/run.py model_records`` at each corner and ``reference_points`` at tt,
+four jobs side by side, and writes ``build/records/``. The wide model holds the core at eight drive levels
+(-21 to 0 dBm in 3 dB steps) and twelve outputs from 0.3 to 1.95 V, for 2,800 cycles each (4,000 below
+0.6 V), and solves VOUT from -20 to 0 dBm in 1 dB steps into 1 MOhm and 250 kOhm. The run of this
+revision took 1,260, 1,325 and 1,189 CPU seconds at tt, ss_cold and ff_hot. Every second step:
+
+.. list-table:: Model VOUT (V) and efficiency (%), from make model-records
+   :header-rows: 1
+
+   * - dBm
+     - tt, 1 MOhm
+     - tt, 250 kOhm
+     - ss_cold, 1 MOhm
+     - ss_cold, 250 kOhm
+     - ff_hot, 1 MOhm
+     - ff_hot, 250 kOhm
+   * - -20
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - -18
+     - -
+     - -
+     - 0.450, 1.28
+     - 0.450, 5.11
+     - 1.220, 9.39
+     - -
+   * - -16
+     - 1.353, 7.29
+     - 0.450, 3.22
+     - 0.450, 0.81
+     - 0.450, 3.22
+     - 1.269, 6.41
+     - 0.474, 3.57
+   * - -14
+     - 1.596, 6.40
+     - 0.684, 4.70
+     - 1.611, 6.52
+     - 0.558, 3.13
+     - 1.311, 4.32
+     - 0.525, 2.77
+   * - -12
+     - 1.648, 4.31
+     - 0.966, 5.92
+     - 1.746, 4.83
+     - -
+     - 1.641, 4.27
+     - 0.524, 1.74
+   * - -10
+     - 1.710, 2.93
+     - 1.156, 5.35
+     - 1.781, 3.17
+     - -
+     - 1.637, 2.68
+     - -
+   * - -8
+     - 1.722, 1.87
+     - 1.309, 4.33
+     - 1.799, 2.04
+     - 1.425, 5.13
+     - 1.655, 1.73
+     - -
+   * - -6
+     - 1.731, 1.19
+     - 1.426, 3.24
+     - 1.814, 1.31
+     - 1.580, 3.98
+     - 1.665, 1.10
+     - 1.075, 1.84
+   * - -4
+     - 1.733, 0.75
+     - 1.569, 2.47
+     - 1.812, 0.82
+     - 1.663, 2.78
+     - 1.655, 0.69
+     - 1.305, 1.71
+   * - -2
+     - 1.732, 0.48
+     - 1.610, 1.64
+     - 1.805, 0.52
+     - 1.709, 1.85
+     - 1.658, 0.44
+     - 1.427, 1.29
+   * - 0
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+
+A dash is a point that the model does not give. At -20 to -18 dBm and at 0 dBm the amplitude at the core's
+input lies outside the drive levels at some held output, and where the solution leans on a run that still
+moved, the point is left out (its VOUT would move by more than 5 mV). The records are smooth at tt from
+-16 to -2 dBm, and the transistor points below show how far they can be trusted.
+
+The held runs are not single-valued everywhere. At tt from -15 to -6 dBm the held current falls smoothly
+with V. At -18 dBm it is 0.00, 0.65, 0.56 and 0.37 uA at 0.3, 0.6, 1.2 and 1.4 V, and at 0 dBm it is 2.5 uA at
+0.3 V but 31.6 uA at 0.45 V, so at the ends of the range the chain settles into a state that depends on its
+start. At ff_hot this holds even at -12 dBm (1.22 uA at 1.2 V, 2.87 uA at 1.6 V, 0.67 uA at 1.7 V and
+3.59 uA at 1.9 V), and the ff_hot and ss_cold records jump accordingly (ff_hot, 1 MOhm: 1.311 V at -14 dBm,
+1.605 V at -13 dBm). This is the corner where eff_m10dbm_250k is missed for reverse conduction in the upper
+devices. The model's agreement is a row at tt and -14 dBm only, and the records are not used for any row.
+
+Transistor points (``reference_points``, whole harvester, extracted core, holds 40 mV either side of the
+model from its own runs 1 dB either side of the point):
+
+REFERENCE_ROWS
+
+Trips against trim code (``model_records``, each code ramped at 27 C on the schematic monitor): the model
+T(c) = T(8) k(8)/k(c) from the untrimmed trip meets the rising trips within 1.8, 1.9 and 1.5 mV at tt,
+ss_cold and ff_hot. The falling trips follow the same rule within 2.9 mV from code 2 up, but codes 0 and 1
+fall at 0.949 V at tt (37.8 and 12.7 mV above the rule), because the brown-out comparator pulls PG low there
+before the tap reaches its own falling trip.
+
 Crossings
 ---------
 
