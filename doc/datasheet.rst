@@ -851,7 +851,13 @@ Plots
 .. image:: vout_vs_power.png
 
 VOUT and efficiency against available power from the model at each corner, for 1 MOhm and 250 kOhm, with
-the transistor points of the whole harvester at tt as markers.
+the transistor points of the whole harvester at tt as markers (``make model-records``; M for the lines, E for
+the markers). At the transistor points the model gives 0.906 V against 0.812 V at -17 dBm into 1 MOhm,
+1.564 V against 1.589 V at -14 dBm, 1.208 V against 1.262 V at -10 dBm into 250 kOhm and 1.714 V against
+1.711 V at -10 dBm into 1 MOhm. The curves are smooth at tt from -16 to -2 dBm. At ss_cold and ff_hot, and
+at both ends of the range, the core held at a fixed output settles into a state that depends on its start,
+so the curves jump there and some points are missing (``doc/design_notes.rst``, Model records). Only the
+agreement at tt and -14 dBm is a specified row.
 
 .. image:: trips_vs_code.png
 

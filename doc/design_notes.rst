@@ -702,7 +702,35 @@ devices. The model's agreement is a row at tt and -14 dBm only, and the records 
 Transistor points (``reference_points``, whole harvester, extracted core, holds 40 mV either side of the
 model from its own runs 1 dB either side of the point):
 
-REFERENCE_ROWS
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Transistors
+     - Model
+     - Difference
+   * - -17 dBm, 1 MOhm
+     - 0.812 V (3.3 %)
+     - 0.906 V
+     - +11.5 %
+   * - -14 dBm, 1 MOhm
+     - 1.589 V (6.3 %)
+     - 1.564 V
+     - -1.6 %
+   * - -10 dBm, 250 kOhm
+     - 1.262 V (6.4 %)
+     - 1.208 V
+     - -4.3 %
+   * - -10 dBm, 1 MOhm
+     - 1.711 V (2.9 %)
+     - 1.714 V
+     - +0.2 %
+
+At -17 dBm the held current at 0.9 V is 0.65 uA at -18 dBm and 1.53 uA at -16 dBm. A straight line in
+amplitude between them overstates the current in between if it grows faster than linearly with the drive,
+as it does from -21 to -15 dBm (0.02, 0.65 and 2.33 uA at 0.9 V in the tt records); no held run at -17 dBm
+was made to measure it. The -18 dBm runs are also among those whose current depends on the start (0.05 uA
+at 0.6 V). The job took 1,900 CPU seconds.
 
 Trips against trim code (``model_records``, each code ramped at 27 C on the schematic monitor): the model
 T(c) = T(8) k(8)/k(c) from the untrimmed trip meets the rising trips within 1.8, 1.9 and 1.5 mV at tt,

@@ -137,7 +137,7 @@ Longer records and the layout have targets of their own:
 | `make gds`, `make extract` | draw rect_core into `build/gds/`, extract it into `build/extracted/` |
 | `make plot` | redraw `doc/rect_core_layout.png` from the built GDS |
 | `make model` | the model bench alone at tt: block runs, fit, prediction and the transistor reference |
-| `make model-records` | model records at every corner into `build/records/`: VOUT and efficiency from -20 to 0 dBm into 1 MΩ and 250 kΩ, trips against trim code, and transistor points at tt (about 45 minutes on three cores) |
+| `make model-records` | model records at every corner into `build/records/`: VOUT and efficiency from -20 to 0 dBm into 1 MΩ and 250 kΩ, trips against trim code, and transistor points at tt beside the model (about 32 minutes on four cores; results in `doc/design_notes.rst`, Model records) |
 | `make plots` | redraw the datasheet plots `doc/vout_vs_power.png` and `doc/trips_vs_code.png` from `build/records/` |
 | `make loss` | per-device loss breakdown of the schematic core at ss_cold, -14 dBm and ff_hot, -10 dBm |
 | `make crossings` | each block's shortest bench at the five crossings of the ranges (`benches/crossings.toml`) |
