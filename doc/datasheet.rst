@@ -121,7 +121,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the tables below comes from the bench named in its Run column, in the signoff run that
-``.ci/run`` made on a clean clone of revision 99d1d62 (``signoff/bukwell.toml`` and, for core_m14,
+``.ci/run`` made on a clean clone of revision 93e1722 (``signoff/bukwell.toml`` and, for core_m14,
 ``signoff/rect_core.toml``). Typ is the tt corner, and Min and Max are taken over tt, ss_cold and ff_hot.
 Where a row has mismatch, Min and Max span all 90 samples and Typ is the mean of the 30 tt samples. A row
 judged at tt alone gives Typ only. The Source column says where the transistors come from:
@@ -198,9 +198,9 @@ output power over the power that the core receives.
      - rect_match
      - E
    * - Settled output over that of the diode-connected baseline
-     - -14 dBm, 1 MOhm, tt (1.555 V over 0.335 V)
+     - -14 dBm, 1 MOhm, tt (1.567 V over 0.336 V)
      -
-     - 4.64
+     - 4.66
      -
      -
      - rect_ratio
@@ -238,15 +238,15 @@ output power over the power that the core receives.
      - -14 dBm, 1 MOhm, released from 10 mV below the rising trip
      - 0.990
      - 0.990
-     - 0.991
+     - 0.990
      -
      - whole
      - E
    * - RF cycles from release until PG rises
      - as above
-     - 5,806
+     - 5,816
      - 6,692
-     - 16,553
+     - 16,525
      - cycles
      - whole
      - E
@@ -291,7 +291,7 @@ output power over the power that the core receives.
      - as above
      - 71.2
      - 100.4
-     - 112.3
+     - 112.2
      - mV
      - pg_trim
      - S
@@ -306,7 +306,7 @@ output power over the power that the core receives.
    * - Trim span, code 15 rise minus code 0 rise
      - tt
      -
-     - 410.7
+     - 410.6
      -
      - mV
      - trim_range
@@ -321,24 +321,24 @@ output power over the power that the core receives.
      - S
    * - PG low, highest PG over VOUT below the trip
      - slow ramps up and down between 0.9 V and the threshold
-     - 1.6e-5
-     - 3.4e-5
-     - 1.2e-4
+     - 4.6e-5
+     - 4.6e-5
+     - 2.4e-4
      -
      - pg_range
      - S
    * - PG high, lowest PG over VOUT above the trip
      - from the threshold to 1.95 V
-     - 0.9994
-     - 0.9994
-     - 0.9999
+     - 0.9973
+     - 0.9998
+     - 1.0000
      -
      - pg_range
      - S
    * - PG over VOUT on a fast rise
      - from 0 V in 20 us, stopping at 1.05 V or 1.15 V
-     - 3.6e-6
-     - 3.6e-6
+     - 5.9e-6
+     - 5.9e-6
      - 2.0e-5
      -
      - pg_range
@@ -443,7 +443,7 @@ output power over the power that the core receives.
      - E
    * - Peak VOUT on a dead tag
      - 0 dBm with every node, the bias and the reference at 0 V, 1 MOhm
-     - 0.903 [#dead]_
+     - 0.902 [#dead]_
      - 1.047
      - 1.196
      - V
@@ -565,7 +565,7 @@ electrical characteristics, from the same sign-off run.
        -14 dBm into 1 MOhm, tt, schematic
      - met
      - S
-     - 4.64 (1.555 V over 0.335 V)
+     - 4.66 (1.567 V over 0.336 V)
    * - vout_0dbm_1meg
      - At most 1.95 V at 0 dBm into 1 MOhm, every corner, extracted
      - met
@@ -585,7 +585,7 @@ electrical characteristics, from the same sign-off run.
      - The same at every corner
      - met
      - E
-     - 0.990 at ss_cold, PG after 16,553 cycles
+     - 0.990 at ss_cold, PG after 16,525 cycles
    * - pg_rise_trimmed
      - Rising threshold after trim 1.16 V to 1.24 V, every corner with mismatch
      - met
@@ -595,7 +595,7 @@ electrical characteristics, from the same sign-off run.
      - Hysteresis 60 mV to 160 mV, every corner with mismatch
      - met
      - S
-     - 71.2 mV to 112.3 mV over 90 samples
+     - 71.2 mV to 112.2 mV over 90 samples
    * - pg_untrimmed_sigma
      - Printed. Sigma of the untrimmed rising threshold, measured at 27 C
      - printed
@@ -605,7 +605,7 @@ electrical characteristics, from the same sign-off run.
      - At least 400 mV from the lowest code to the highest, tt
      - met
      - S
-     - 410.7 mV [#trim]_
+     - 410.6 mV [#trim]_
    * - trim_step
      - At most 28 mV between adjacent codes, tt
      - met
@@ -615,12 +615,12 @@ electrical characteristics, from the same sign-off run.
      - PG over VOUT at most 0.1 while VOUT lies between 0.9 V and the threshold, every corner
      - met
      - S
-     - 1.2e-4 at ss_cold
+     - 2.4e-4 at ss_cold
    * - pg_high
      - PG over VOUT at least 0.9 while VOUT lies between the threshold and 1.95 V, every corner
      - met
      - S
-     - 0.9994 at tt
+     - 0.9973 at ss_cold
    * - iq_1v5
      - Reference, monitor and limiter current at most 400 nA at 1.5 V, tt
      - met
@@ -660,7 +660,7 @@ electrical characteristics, from the same sign-off run.
      - Own row. Peak VOUT at most 1.95 V for 0 dBm on a dead tag
      - met
      - E
-     - 1.196 V at ss_cold. At ff_hot the row is met on a local peak of 0.903 V, because the clamp follows
+     - 1.196 V at ss_cold. At ff_hot the row is met on a local peak of 0.902 V, because the clamp follows
        VREF, which charges its 2 pF filter from 15 nA and settles slower than the run. The tag has not
        reached the clamp by the end, and a faster VREF start is not built yet.
    * - fade_margin

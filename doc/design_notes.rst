@@ -493,8 +493,8 @@ iq at tt rose from 197.2 to 237.5 nA, mostly from the 1:1 pull-down path.
 
 - **Dead tag at ff_hot.** With the gate held low until the bias runs, a dead tag at 0 dBm charges, but
   once the bias runs the clamp sits at 2.43 VREF while VREF still charges its 2 pF filter from 15 nA. At
-  ff_hot rect_step_dead (10,000 cycles, CI run of this revision) finds a local peak of 0.903 V at 6,195
-  cycles and passes dead_peak on it, while a 12,000-cycle run shows VOUT rising again to 0.928 V with
+  ff_hot rect_step_dead (CI run of revision 93e1722) finds a local peak of 0.902 V at 6,180 cycles and
+  passes dead_peak on it, while an earlier 12,000-cycle run showed VOUT rising again to 0.928 V with
   VREF. The tag has not reached the 1.70 V clamp by then. A faster VREF start is the fix and is not
   built yet, so the case stands as its own item in ``signoff/pending``.
 
@@ -810,9 +810,9 @@ Bench CPU time
 --------------
 
 CPU seconds a corner, from the ``cpu time`` line that ``benches/run.py`` writes into each command bench's
-signoff log (``build/signoff/bukwell/spec/BENCH/CORNER/command.log``), in a full ``.ci/run`` on a clean
-clone of this revision. pg_trim is the sum of its 30 mismatch samples. The plain decks print no time;
-rect_match, lim_loop and lim_clamp (30 samples) take under a minute a corner, and bias_start,
+signoff log (``build/signoff/bukwell/spec/BENCH/CORNER/command.log``), in the full ``.ci/run`` on a clean
+clone of revision 93e1722 with an empty HOME. pg_trim is the sum of its 30 mismatch samples. The plain decks
+print no time; rect_match, lim_loop and lim_clamp (30 samples) take under a minute a corner, and bias_start,
 bias_start_slow and rect_stage a few seconds.
 
 .. list-table::
@@ -822,69 +822,76 @@ bias_start_slow and rect_stage a few seconds.
      - tt
      - ss_cold
      - ff_hot
+   * - model
+     - 396
+     -
+     -
+   * - model_output
+     - 107
+     -
+     -
    * - rect_m14
-     - 197
-     - 198
-     - 192
+     - 135
+     - 136
+     - 138
    * - rect_m10
-     - 293
-     - 261
-     - 243
+     - 187
+     - 176
+     - 162
    * - rect_m17
-     - 234
+     - 144
      -
      -
    * - rect_p0
-     - 634
-     - 643
-     - 560
+     - 421
+     - 465
+     - 386
    * - rect_ratio
-     - 1226
+     - 570
      -
      -
    * - rect_step_rise
-     - 844
-     - 913
-     - 804
+     - 362
+     - 454
+     - 305
    * - rect_step_dead
-     - 890
-     - 916
-     - 863
+     - 388
+     - 491
+     - 373
    * - rect_step_fade
-     - 415
-     - 34
-     - 262
+     - 280
+     - 22
+     - 159
    * - whole
-     - 1116
-     - 912
-     - 424
+     - 327
+     - 656
+     - 305
    * - pg_trim
-     - 390
-     - 426
-     - 483
+     - 315
+     - 345
+     - 338
    * - trim_range
-     - 55
+     - 41
      -
      -
    * - pg_range
-     - 26
-     - 27
-     - 25
+     - 20
+     - 22
+     - 19
    * - iq
-     - 8
+     - 6
      -
      -
    * - pg_sag
-     - 42
-     - 47
-     - 42
+     - 22
+     - 23
+     - 22
 
-The command benches add up to 14,650 CPU seconds (244 CPU minutes), and ``.ci/run`` used 256 CPU minutes,
-over the plan's 180. Its spec check took 2,153 s and the whole run 38.5 minutes of wall time on 8 cores,
-with ``make crossings`` running beside it on two cores for its first 15 minutes, so CI misses the
-30-minute aim. The extracted core has 40 transistors where the schematic has 12, and the power-step and
-whole-harvester benches now run to the clamp or to PG. The power-step benches start only after the locked
-rows' benches, about 15 minutes into the run, and they set its end.
+The command benches add up to 8,717 CPU seconds (145 CPU minutes), and the whole ``.ci/run`` used 158 CPU
+minutes. Its spec check took 1,207 s, the planted faults 141 s (the device-7 fault reruns model_output
+at tt, 138 s) and the whole run 23.2 minutes of wall time on 8 cores, nothing else running beside it. The
+run before this issue took 38.5 minutes; the whole bench no longer holds for a settled output (the model
+bench does), rect_ratio starts its holds next to the settled outputs, and the two changes below apply.
 
 Two changes cut the CPU time of the transient benches without moving their figures:
 

@@ -255,8 +255,8 @@ in the README's results table and in ``doc/design_notes.rst``.
      - medium
      - ``tests/faults/device7_gate.patch`` changes both the netlist and the layout script, and
        ``signoff/bukwell.toml`` builds it with ``make gds`` and expects the own row model_vout to fail.
-     - On a scratch copy, LVS matched and ``model_output`` at tt predicted 0 V. The fault's entry runs in
-       ``signoff run signoff/bukwell.toml``.
+     - On a scratch copy, LVS matched and ``model_output`` at tt predicted 0 V. In the ``.ci/run`` of
+       revision 93e1722 signoff reported the fault caught by spec:model_vout (0 V against at least 1.25 V).
    * - Minor
      - The strong-leak enable was four 256 um NMOS gates on ilim, about 4.6 pF on a 15 nA bias node.
      - low

@@ -15,9 +15,9 @@ a trimmed power-good comparator and a shunt limiter. There is no other supply an
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of revision 99d1d62
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of revision 93e1722
 (`signoff/bukwell.toml` and `signoff/rect_core.toml`); the later commits change only documents and the
-pending list. Rows marked E simulate rect_core from the
+plots. Rows marked E simulate rect_core from the
 extraction of its drawn layout, with every other cell as its schematic; rows marked S are schematic
 throughout (block benches without the rectifier, and comp_over_base, which the specification states on
 schematics). Rows with mismatch give the range over 30 fixed-seed samples.
@@ -26,18 +26,18 @@ schematics). Rows with mismatch give the range over 30 fixed-seed samples.
 |---|---|---|---|---|---|---|---|
 | vout_m14dbm_1meg: drift from a 1.25 V hold, -14 dBm, 1 MΩ | ≥ 0 mV/µs | 26.0 | 4.07 | 9.33 | rect_m14 | E | met |
 | eff_m10dbm_250k: drift from a 1.2247 V hold, -10 dBm, 250 kΩ | ≥ 0 mV/µs | 3.04 | 6.07 | fails: window 27.8 mV below the hold | rect_m10 | E | open at ff_hot |
-| comp_over_base: settled output over the baseline's | ≥ 1.3 | 4.64 (1.555 V over 0.335 V) | | | rect_ratio | S | met |
+| comp_over_base: settled output over the baseline's | ≥ 1.3 | 4.66 (1.567 V over 0.336 V) | | | rect_ratio | S | met |
 | vout_0dbm_1meg: mean VOUT at 0 dBm | ≤ 1.95 V | 1.756 | 1.823 | 1.682 | rect_p0 | E | met |
 | vout_m17dbm_1meg (stretch): drift from 1.25 V, -17 dBm | ≥ 0 mV/µs | fails: window 9.2 mV below the hold | | | rect_m17 | E | printed |
 | main_tt: PG over VOUT, whole harvester, -14 dBm | ≥ 0.9 | 0.990 (PG after 6,692 cycles) | | | whole | E | met |
-| main: the same at every corner | ≥ 0.9 | 0.990 | 0.990 (16,553 cycles) | 0.991 (5,806 cycles) | whole | E | met |
+| main: the same at every corner | ≥ 0.9 | 0.990 | 0.990 (16,525 cycles) | 0.990 (5,816 cycles) | whole | E | met |
 | pg_rise_trimmed | 1.16 to 1.24 V | 1.186 to 1.214 | 1.192 to 1.216 | 1.175 to 1.202 | pg_trim | S | met |
-| pg_hysteresis | 60 to 160 mV | 83.7 to 112.3 | 71.2 to 100.1 | 74.3 to 102.3 | pg_trim | S | met |
+| pg_hysteresis | 60 to 160 mV | 83.7 to 112.2 | 71.2 to 100.1 | 74.4 to 102.2 | pg_trim | S | met |
 | pg_untrimmed_sigma (printed) | none | 27.9 mV | 28.7 mV | 26.9 mV | pg_trim | S | printed |
-| trim_span | ≥ 400 mV | 410.7 | | | trim_range | S | met |
+| trim_span | ≥ 400 mV | 410.6 | | | trim_range | S | met |
 | trim_step | ≤ 28 mV | 27.67 | | | trim_range | S | met |
-| pg_low: highest PG/VOUT below the trip | ≤ 0.1 | 3.4e-5 | 1.2e-4 | 1.6e-5 | pg_range | S | met |
-| pg_high: lowest PG/VOUT above the trip | ≥ 0.9 | 0.999 | 1.000 | 1.000 | pg_range | S | met |
+| pg_low: highest PG/VOUT below the trip | ≤ 0.1 | 4.6e-5 | 2.4e-4 | 9.3e-5 | pg_range | S | met |
+| pg_high: lowest PG/VOUT above the trip | ≥ 0.9 | 1.000 | 0.997 | 1.000 | pg_range | S | met |
 | iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 237.5 | | | iq | S | met |
 | limiter_phase_margin: least of 31 cases | ≥ 45° | 61.8 | 49.5 | 53.5 | lim_loop | S | met |
 | bias_startup: bias after a 10 ms ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start | S | met |
@@ -54,10 +54,10 @@ Rows of the project's own configuration, from the reviews of the plan and of the
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
 | step_peak: peak VOUT, -14 to 0 dBm in 1 µs | ≤ 1.95 V | 1.844 | 1.910 | 1.777 | rect_step_rise | E |
-| dead_peak: peak VOUT, 0 dBm on a dead tag | ≤ 1.95 V | 1.047 | 1.196 | 0.903 (a local peak, see below) | rect_step_dead | E |
+| dead_peak: peak VOUT, 0 dBm on a dead tag | ≤ 1.95 V | 1.047 | 1.196 | 0.902 (a local peak, see below) | rect_step_dead | E |
 | fade_margin: least VOUT above the falling trip, 0 to -14 dBm | ≥ 0 mV | 516 | 637 | 387 | rect_step_fade | E |
 | fade_pg: PG/VOUT through the fade | ≥ 0.9 | 1.000 | 1.000 | 1.000 | rect_step_fade | E |
-| pg_fast_rise: PG/VOUT on fast rises to 1.05 and 1.15 V | ≤ 0.1 | 3.6e-6 | 2.0e-5 | 9.0e-6 | pg_range | S |
+| pg_fast_rise: PG/VOUT on fast rises to 1.05 and 1.15 V | ≤ 0.1 | 5.9e-6 | 2.0e-5 | 9.0e-6 | pg_range | S |
 | sag_pg_low: PG/VOUT held below the trip after sags to 0.3 to 0.97 V | ≤ 0.1 | 1.8e-3 | 1.2e-2 | 3.4e-4 | pg_sag | S |
 | sag_pg_high: PG/VOUT after the ramp above the trip that follows | ≥ 0.9 | 1.000 | 1.000 | 1.000 | pg_sag | S |
 | bias_start_dc: bias after a 10 s ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start_slow | S |
@@ -71,7 +71,7 @@ Rows of the project's own configuration, from the reviews of the plan and of the
 One row stays open, eff_m10dbm_250k at ff_hot, with its analysis in `doc/design_notes.rst`. At ff_hot and
 -10 dBm the top compensated PMOS conduct backward, and five recorded sizings show that a cure costs the
 -14 dBm rows at ss_cold. On a dead tag at ff_hot the clamp follows VREF, which settles slower than the
-10,000-cycle run, so dead_peak is met there on a local peak of 0.903 V while the tag has not yet reached
+run, so dead_peak is met there on a local peak of 0.902 V while the tag has not yet reached
 the 1.70 V clamp; this is listed as its own item. The crossings of the ranges (`make crossings`) add three
 listed misses.
 `signoff/pending` gives every open item with its reason. The trim_range rows are judged at tt; at ss_cold
@@ -128,7 +128,8 @@ everything. Both make their own Python venv under `build/venv` first.
   settled VOUT from two holds that bracket it, with their difference. It takes about 15 minutes on one core.
 - `make test` builds the gm/ID, leakage and inverter delay tables, runs the unit tests, draws rect_core,
   then runs `signoff run` on each configuration in `signoff/`, and prints the pending list whatever the
-  result. `.ci/run` installs what this needs (make and the Python venv module) and runs it.
+  result. `.ci/run` installs what this needs (make and the Python venv module) and runs it. On 8 cores the
+  run of revision 93e1722 took 23 minutes.
 
 Longer records and the layout have targets of their own:
 
