@@ -154,11 +154,14 @@ class Rectifier:
         self.grid = grid
         self.points = points
 
+    def _output_pair(self, v):
+        """The two neighbouring held outputs around V, or the nearest pair at either end."""
+        upper = min(max(int(np.searchsorted(self.outputs, v)), 1), len(self.outputs) - 1)
+        return self.outputs[upper - 1], self.outputs[upper]
+
     def amplitude_range(self, v):
         """Lowest and highest amplitude of the drive levels at the held outputs around V."""
-        upper = min(max(int(np.searchsorted(self.outputs, v)), 1), len(self.outputs) - 1)
-        amplitudes = [self.grid[(level, volt)].amplitude for level in self.levels
-                      for volt in self.outputs[upper - 1:upper + 1]]
+        amplitudes = [self.grid[(level, volt)].amplitude for level in self.levels for volt in self._output_pair(v)]
         return min(amplitudes), max(amplitudes)
 
     def shifted(self, sign):
@@ -169,8 +172,7 @@ class Rectifier:
 
     def _cell(self, v, a):
         """The four runs around (V, A): nearest output pair, then the drive pair whose amplitudes bracket A."""
-        upper = min(max(int(np.searchsorted(self.outputs, v)), 1), len(self.outputs) - 1)
-        volts = self.outputs[upper - 1], self.outputs[upper]
+        volts = self._output_pair(v)
         amplitudes = [np.mean([self.grid[(level, volt)].amplitude for volt in volts]) for level in self.levels]
         upper = min(max(int(np.searchsorted(amplitudes, a)), 1), len(self.levels) - 1)
         return [self.grid[(level, volt)] for level in self.levels[upper - 1:upper + 1] for volt in volts]
