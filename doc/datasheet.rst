@@ -505,11 +505,16 @@ output power over the power that the core receives.
      - nA
      - model
      - M
-   * - Ripple at the storage, I/(f C) with 53.9 pF
+   * - Ripple at the storage, I/(f C) with 53.9 pF (a lower bound)
      - 37
      - uV
      - model
      - M
+   * - Ripple at the storage within one RF cycle, peak to peak, near the settled VOUT
+     - 0.84 to 0.89
+     - mV
+     - model (reference holds)
+     - E
    * - Largest residual of T(c) = T(8) k(8)/k(c), codes 0, 4, 12 and 15
      - -1.87
      - mV

@@ -491,6 +491,11 @@ lies above the clamp, so the shunt draws 7.6 mA there; the row is judged at tt o
 
 iq at tt rose from 197.2 to 237.5 nA, mostly from the 1:1 pull-down path.
 
+- **Shunt conducts during a dead start.** In rect_step_dead at ff_hot (CI run of revision 93e1722) the
+  shunt carries up to 0.7 uA around cycle 2,500, with VOUT near 0.4 V, and lets go again by cycle 3,300,
+  before it takes the peak. That is about 7 % of what the chain delivers at 0 dBm, and VOUT keeps rising
+  through it. Its cause (the pull-down on the shunt gate releasing before the amplifier is biased is the
+  likely one) was not traced, and nothing was changed.
 - **Dead tag at ff_hot.** With the gate held low until the bias runs, a dead tag at 0 dBm charges, but
   once the bias runs the clamp sits at 2.43 VREF while VREF still charges its 2 pF filter from 15 nA. At
   ff_hot rect_step_dead (CI run of revision 93e1722) finds a local peak of 0.902 V at 6,180 cycles and
@@ -588,6 +593,15 @@ Device 7's planted fault (``tests/faults/device7_gate.patch``) moves XM7's gate 
 the layout script. On a scratch copy with the patch, LVS matched, the extraction carried XM7's two fingers
 with their gates on n4, and ``model_output`` at tt predicted 0 V: no held output from 0.6 to 1.8 V charges
 against the load, and the runs at 0 V that then join give no net charge either.
+
+The ripple term fails against the transistors. In the two reference holds of the CI run of revision
+93e1722 (model bench, tt, extracted core) VOUT swings 0.89 and 0.84 mV peak to peak within each RF cycle,
+against the 37 uV of I/(f C). At 0 dBm the swing is 1.1 mV (rect_step_rise, ss_cold) and 2.8 mV
+(rect_step_dead, ff_hot), so it grows with the drive rather than with the output current. The equation
+counts only the charge that the chain delivers once a cycle. The likely path of the rest is RF coupled
+onto VOUT through the capacitance of the output device XM12 and of stage node 11, which no run has yet
+separated. The model's ripple figure is therefore a lower bound, and the datasheet gives the transistor
+swing beside it.
 
 Model records
 -------------

@@ -151,12 +151,13 @@ in the README's results table and in ``doc/design_notes.rst``.
        tag at 0.45 V, and the fade minimum equal to its preset, so the rows passed without the limiter
        acting.
      - medium
-     - The three cases are benches of their own. A rise case runs to 10,000 cycles and fails unless the
-       peak lies at least 400 cycles before the end and the shunt carries at least 100 nA over the last
-       200 cycles. The fade stops where the shunt current falls below 1 nA, where fade_margin and fade_pg
+     - The three cases are benches of their own. A rise case stops once VOUT has fallen 20 mV below its
+       peak while the shunt carries more than 100 nA, capped at 10,000 cycles, and fails unless it ended
+       that way. The fade stops where the shunt current falls below 1 nA, where fade_margin and fade_pg
        are taken, and fails if that never happens within 8,000 cycles.
      - ``rect_step_rise``, ``rect_step_dead`` and ``rect_step_fade`` at every corner, each printing the
-       shunt current at its end (extracted core).
+       shunt current at its end (extracted core). In the CI run of 93e1722 the rise case at ss_cold peaks
+       at 1.910 V at cycle 7,689 and ends at 8,120 with 8.4 uA in the shunt.
    * - T3
      - lim_loop started at 1 Hz, above the pole of a case with 1 uF at 10 uA, read 0.895 at -87.5 degrees
        there and dropped the case as below unity; a supply case with a return ratio of 2e-6 at 179 degrees
