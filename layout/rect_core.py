@@ -2,16 +2,12 @@
 """Draws rect_core into build/gds/rect_core.gds from the kit's Magic device generators."""
 
 import os
-import re
-import subprocess
 import sys
 
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
-BUILD = os.path.join(ROOT, "build", "gds")
-OUT = os.path.join(BUILD, "rect_core.gds")
+import kit
+from kit import BUILD, label, rect, shapes, via1, via2, via3
 
 # DEVICES
 # Generator parameters per device (finger width, length, fingers); stage k conducts from node k-1 to node k.
@@ -53,19 +49,6 @@ BUS_WIDTH = 2.5
 GND_BUS = (-7.5, -5.0)
 
 
-def layer_map():
-    """Drawing and label layers, from the kit's KLayout layer properties."""
-    drawing, label = {}, {}
-    with open(os.path.join(PDK, "libs.tech", "klayout", "tech", "sky130A.lyp")) as handle:
-        for name, purpose, number, datatype in re.findall(r"<name>(\w+)\.(drawing|label) - (\d+)/(\d+)</name>",
-                                                          handle.read()):
-            (drawing if purpose == "drawing" else label)[name] = (int(number), int(datatype))
-    return drawing, label
-
-
-LAYER, LABEL = layer_map()
-
-
 def track_levels():
     """Heights of the gate tracks and of their shields, bottom up."""
     # Odd nodes all swing with rf and even nodes all sit still, so only odd-to-even coupling does harm.
@@ -89,39 +72,13 @@ CAP_BOTTOM = SHIELDS[-1] + 1.8  # above the even capacitor's node via
 
 
 def generate():
-    """Each device from Magic's generator, one GDS file a device."""
-    folder = os.path.join(BUILD, "devices")
-    os.makedirs(folder, exist_ok=True)
-    script = ["drc off"]
-    for name, (kind, parameters) in DEVICES.items():
-        # Short fingers get their gate contacts alternately at the top and the bottom, so PMOS take both ends.
-        # PMOS strips keep first metal only on one via, drains at the top and sources at the bottom, and the
-        # well ring only on its lower right side, so that no metal runs beside a strip of the other terminal.
-        options = {"nfet": " topc 1 botc 0 viagb 100",
-                   "pfet": " topc 1 botc 1 viasrc -1 viadrn +1 viagr +40"}.get(kind[14:18], "")
-        script += [f"load {name}", "box 0 0 0 0", f"magic::gencell sky130::{kind} dev {parameters}{options}",
-                   f"gds write {os.path.join(folder, name)}.gds"]
-    script.append("quit -noprompt")
-    path = os.path.join(folder, "generate.tcl")
-    with open(path, "w") as handle:
-        handle.write("\n".join(script) + "\n")
-    rc = os.path.join(PDK, "libs.tech", "magic", "sky130A.magicrc")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, path], cwd=folder,
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "generate.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"magic exited with {result.returncode}; see {os.path.relpath(folder, ROOT)}/generate.log")
-    cells = {}
-    for name in DEVICES:
-        wrapper = gdstk.read_gds(os.path.join(folder, name + ".gds")).top_level()[0]
-        device = wrapper.references[0].cell.copy(name)
-        cells[name] = device
-    return cells
-
-
-def shapes(cell, layer):
-    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LAYER[layer]]
+    """Each device from Magic's generator."""
+    # Short fingers get their gate contacts alternately at the top and the bottom, so PMOS take both ends.
+    # PMOS strips keep first metal only on one via, drains at the top and sources at the bottom, and the
+    # well ring only on its lower right side, so that no metal runs beside a strip of the other terminal.
+    options = {"nfet": " topc 1 botc 0 viagb 100", "pfet": " topc 1 botc 1 viasrc -1 viadrn +1 viagr +40"}
+    return kit.generate({name: (kind, parameters + options.get(kind[14:18], ""))
+                         for name, (kind, parameters) in DEVICES.items()}, os.path.join(BUILD, "devices"))
 
 
 def terminals(cell):
@@ -139,37 +96,6 @@ def terminals(cell):
     found["edge"] = min(box[0][0] for box in shapes(cell, "tap"))
     found["middle"] = (bottom + top) / 2
     return found
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    grid = lambda value: round(value / 0.005) * 0.005
-    cell.add(gdstk.rectangle((grid(min(x0, x1)), grid(min(y0, y1))), (grid(max(x0, x1)), grid(max(y0, y1))),
-                             *LAYER[layer]))
-
-
-# VIAS
-# Cut and landing pads, with the end enclosure on the vertical sides
-
-def via1(cell, x, y):
-    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    for metal in ("met1", "met2"):
-        rect(cell, metal, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-
-def via2(cell, x, y):
-    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect(cell, "met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
-    rect(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-
-def via3(cell, x, y):
-    rect(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    rect(cell, "met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
 def draw(cells):
@@ -321,12 +247,7 @@ def draw(cells):
 
 
 def main():
-    cells = generate()
-    top = draw(cells)
-    library = gdstk.Library("rect_core", unit=1e-6, precision=5e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(OUT)
-    print(f"wrote {os.path.relpath(OUT, ROOT)}")
+    kit.write(draw(generate()), "rect_core")
 
 
 if __name__ == "__main__":
