@@ -2,17 +2,18 @@ Bias start-up on a 10 s storage ramp, and a restart after a sag
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/vref.spice
+.include mirror_loads.spice
 
 * SUPPLY RAMP
 * 10 s is 10 uF filling at -14 dBm. The sag to 0.3 V stops the bias before VOUT returns.
 vsup vout 0 pwl(0 0 10 {vdd} 11 {vdd} 12 0.3 14 0.3 15 {vdd} 16 {vdd})
 
 * LOADS
-xbias vout 0 ivref icmp ilim bias
+xbias vout 0 ivref icmp ilim icopy bias
 vmeas ivref iref 0
-xvref iref 0 vref
-xcmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stands for the comparator's input diode
-xlim ilim ilim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stands for the limiter's input diode
+xvref iref icopy 0 vref
+xcmp icmp 0 comp_load
+xlim ilim 0 lim_load
 
 .save v(vout) i(vmeas)
 .tran 1m 16 uic

@@ -35,10 +35,10 @@ xstore vout 0 cstore
 * MONITOR
 * The divider, bias, reference and comparator load VOUT, TAP_LIM and VREF as in the harvester.
 xdiv vout 0 tap_lim t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 divider
-xbias vout 0 vref icmp ilim bias
-xref vref 0 vref
+xbias vout 0 vref icmp ilim vcopy bias
+xref vref vcopy 0 vref
 xtrim vout trim0 trim1 trim2 trim3 trim_pins b0={b0} b1={b1} b2={b2} b3={b3}
-xpg vout 0 vref icmp trim0 trim1 trim2 trim3 pg t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 pg_comp
+xpg vout 0 vref vcopy icmp trim0 trim1 trim2 trim3 pg t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 pg_comp
 cpg pg 0 20f
 
 * The bias needs a start in its running state at every corner, and the comparator the state

@@ -5,6 +5,7 @@ Limiter on a fast rise: 200 uA into cstore from a biased start
 .include ../cells/vref.spice
 .include ../cells/divider.spice
 .include ../cells/limiter.spice
+.include mirror_loads.spice
 
 .param irise=200u vstart=1.5 trelease=2u trise=1u
 
@@ -22,9 +23,9 @@ rharv vout 0 1meg
 * MONITOR LOADS
 xstore vout 0 cstore
 xdiv vout 0 tap_lim t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 divider
-xbias vout 0 vref icmp ilim bias
-xref vref 0 vref
-XCMP icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stands for the pg_comp mirror
+xbias vout 0 vref icmp ilim vcopy bias
+xref vref vcopy 0 vref
+xcmp icmp 0 comp_load
 xlim vout 0 tap_lim vref ilim limiter
 .nodeset v(xbias.n1)=0.5 v(xbias.nr)=0.067 v(xbias.dn2)=0.18 v(xbias.dnb)=0.22 v(xbias.sx)=0
 + v(vref)=0.7 v(xref.x)=0.55 v(ilim)=0.5 v(icmp)=0.5

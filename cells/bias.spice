@@ -1,5 +1,5 @@
 * bias
-.subckt bias vout gnd ivref icmp ilim
+.subckt bias vout gnd ivref icmp ilim icopy
 
 * BETA MULTIPLIER
 XMN1 n1 n1 gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 15 nA, long for DIBL
@@ -49,4 +49,6 @@ XMP4 a4 p1 vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58
 XMPC4 icmp vcp a4 vout sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 XMP5 a5 p1 vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy for limiter
 XMPC5 ilim vcp a5 vout sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
+XMP6 a6 p1 vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy for the unfiltered reference, matches MP3
+XMPC6 icopy vcp a6 vout sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, matches MPC3
 .ends bias

@@ -1,5 +1,5 @@
 * pg_comp
-.subckt pg_comp vout gnd vref icmp trim0 trim1 trim2 trim3 pg t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+.subckt pg_comp vout gnd vref vcopy icmp trim0 trim1 trim2 trim3 pg t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 
 * TRIM INVERTERS
 XTRIMP0 trim_bar0 trim0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input; L=0.35 keeps leakage low at ff_hot
@@ -139,7 +139,7 @@ XCUNB unbiased vout sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts unbiased on
 * VREF against sub-tap t0 asserts low below about 0.95 V at tt. VREF is still regulated there, and
 * the code-0 rising trip lies about 40 mV higher because it carries half the hysteresis.
 XBOTAP bo_tap t0 bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
-XBOREF bo_ref vref bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
+XBOREF bo_ref vcopy bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
 XBOTAIL bo_tail icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA tail
 XBOLTAP bo_tap bo_tap vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror; lvt for headroom at 0.9 V
 XBOLREF bo_ref bo_tap vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror; lvt for headroom at 0.9 V
