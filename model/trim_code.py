@@ -44,7 +44,14 @@ def untrimmed_volts(arguments):
     return float(volts)
 
 
+USAGE = f"""usage: trim_code.py THRESHOLD [V|mV]
+Prints the TRIM code of a part from its untrimmed rising threshold at 27 C ({FORMS})."""
+
+
 def main(arguments):
+    if arguments in (["--help"], ["-h"]):
+        print(USAGE)
+        return
     try:
         untrimmed = untrimmed_volts(arguments)
         code = trim.code_for(untrimmed)
