@@ -1,4 +1,4 @@
-Quiescent current of the reference, monitor and limiter at the corner supply
+Quiescent current of the reference, monitor and limiter at the corner supply, at most 1.5 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cstore.spice
 .include ../cells/bias.spice
@@ -10,10 +10,12 @@ Quiescent current of the reference, monitor and limiter at the corner supply
 .include trim_pins.spice
 
 .param b0=0 b1=0 b2=0 b3=1
+* ff_hot's 1.95 V lies above the clamp, where the shunt would carry the supply's current.
+.param vsupply={min(vdd, 1.5)}
 
 * SUPPLY
 * No rectifier: the storage node is the supply, and the current is averaged over the second half of a transient.
-vsup vout 0 {vdd}
+vsup vout 0 {vsupply}
 
 * TRIM PINS
 xtrim vout trim0 trim1 trim2 trim3 trim_pins b0={b0} b1={b1} b2={b2} b3={b3}
@@ -21,7 +23,7 @@ xtrim vout trim0 trim1 trim2 trim3 trim_pins b0={b0} b1={b1} b2={b2} b3={b3}
 xmon vout 0 pg trim0 trim1 trim2 trim3 monitor
 cpg pg 0 20f
 
-.ic v(pg)={vdd} v(xmon.xpg.above)={vdd} v(xmon.xpg.ref_drain)={vdd}
+.ic v(pg)={vsupply} v(xmon.xpg.above)={vsupply} v(xmon.xpg.ref_drain)={vsupply}
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12 klu
 .save v(vout) v(pg) i(vsup)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bukwell import measure, spice
+from bukwell import divider, measure, spice
 from bukwell.measure import MeasureError
 from common import (HOLD_CYCLES, PERIOD, WINDOW, corner_trips, emf, figure, harvester_run, production_code,
                     trim_params)
@@ -117,8 +117,9 @@ def whole(setting):
 STEP_CASES = {
     # -14 to 0 dBm in 1 us: runs until the clamp has taken the peak and the shunt regulates, capped
     "rise": dict(a0=emf(-14), a1=emf(0), vstart=1.25, pg_high=1, dead=0, stop_cycles=10000),
-    # 0 dBm on a dead tag: every node, the bias and the reference start at 0 V
-    "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=10000),
+    # 0 dBm on a dead tag: every node, the bias and the reference start at 0 V; runs until VREF and the
+    # clamp have settled, capped
+    "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=40000),
     # 0 to -14 dBm from the clamp: runs until the shunt has let go
     "fade": dict(a0=emf(0), a1=emf(-14), vstart=1.70, pg_high=1, dead=0, stop_cycles=8000),
 }
@@ -126,6 +127,7 @@ STEP_AT = 200  # cycles before the power step
 SHUNT_OFF = 1e-9  # shunt current below which the fade is over
 SHUNT_ON = 100e-9  # shunt current that shows the clamp regulating
 PEAK_DROP = 0.02  # V below the peak, with the shunt on, that ends a rise case
+TAP_LIM = divider.realised(divider.segments())["tap_lim"]  # VOUT share at TAP_LIM
 
 
 def step_case(setting, code, name):
@@ -136,19 +138,38 @@ def step_case(setting, code, name):
     if name == "fade":
         # the fade ends where the shunt lets go
         stop = f"stop when {after} when {finger} < {SHUNT_OFF / 8:.3e}"
+    elif name == "dead":
+        # a dead tag ends once VREF has settled and VOUT sits at the clamp it sets
+        stop = f"stop when {after} when v(settled) > 0.5"
     else:
         # a rise ends once VOUT has fallen back from its peak with the shunt regulating
         stop = f"stop when {after} when v(drop) > {PEAK_DROP} when {finger} > {SHUNT_ON / 8:.3e}"
-    data, _ = spice.run(setting, "rect_step", "step_" + name, dict(trim_params(code), **params),
-                        outputs=["step.txt"], swaps={"* STOP": stop})
+    params = dict(trim_params(code), tap_lim=f"{TAP_LIM:.6f}", **params)
+    data, _ = spice.run(setting, "rect_step", "step_" + name, params, outputs=["step.txt"], swaps={"* STOP": stop})
     wave = data["step.txt"]
     cycles = wave["time"] / PERIOD
-    return cycles, wave["v(vout)"], wave["v(pg)"], wave["ishunt"]
+    return cycles, wave
+
+
+def dead_peak(setting, code):
+    """Peak VOUT of a dead tag at 0 dBm, run until VREF has settled and VOUT sits at the clamp it sets."""
+    cycles, wave = step_case(setting, code, "dead")
+    vout = wave["v(vout)"]
+    peak = int(np.argmax(vout))
+    figure("dead_peak_cycle", float(cycles[peak]))
+    figure("dead_end_v", float(vout[-1]))
+    figure("dead_end_cycle", float(cycles[-1]))
+    figure("dead_end_shunt_ua", 1e6 * float(wave["ishunt"][-1]))
+    off, offset = measure.settled_clamp(vout, wave["v(xdut.xmon.vref)"], wave["v(xdut.xmon.vcopy)"], TAP_LIM)
+    figure("dead_end_vref_off_pct", 100 * off)
+    figure("dead_end_clamp_offset_mv", 1e3 * offset)
+    return float(vout[peak])
 
 
 def clamp_peak(setting, code, name):
     """Peak VOUT of a rise case, once the clamp has taken it and the shunt carries the surplus."""
-    cycles, vout, pg, shunt = step_case(setting, code, name)
+    cycles, wave = step_case(setting, code, name)
+    vout, shunt = wave["v(vout)"], wave["ishunt"]
     peak = int(np.argmax(vout))
     figure(f"{name}_peak_v", float(vout[peak]))
     figure(f"{name}_peak_cycle", float(cycles[peak]))
@@ -162,15 +183,21 @@ def clamp_peak(setting, code, name):
     return float(vout[peak])
 
 
-def rect_step_rise(setting, name):
+def rect_step_rise(setting):
     untrimmed, code = production_code(setting)
-    figure("peak_v", clamp_peak(setting, code, name))
+    figure("peak_v", clamp_peak(setting, code, "rise"))
+
+
+def rect_step_dead(setting):
+    untrimmed, code = production_code(setting)
+    figure("peak_v", dead_peak(setting, code))
 
 
 def rect_step_fade(setting):
     untrimmed, code = production_code(setting)
     rise, fall = corner_trips(setting, code, untrimmed)
-    cycles, vout, pg, shunt = step_case(setting, code, "fade")
+    cycles, wave = step_case(setting, code, "fade")
+    vout, pg, shunt = wave["v(vout)"], wave["v(pg)"], wave["ishunt"]
     after = cycles >= STEP_AT
     off = np.nonzero(after & (shunt < SHUNT_OFF))[0]
     figure("fall_v", fall)
@@ -242,3 +269,29 @@ def rect_loss(setting, row):
     total = sum(sums[3] + sums[4] for sums in stages.values())
     figure("devices_uw", 1e6 * total)
     figure("unaccounted_uw", 1e6 * (received - total - output))
+
+
+# DEAD START
+
+DEAD_CYCLES = 150000  # a cap: the run stops once PG rises
+DEAD_SAMPLE = 5  # RF cycles between written samples
+
+
+def dead_start(setting):
+    """A dead tag at -14 dBm into 1 MOhm on the IP's own storage, every node at 0 V, until PG rises."""
+    untrimmed, code = production_code(setting)
+    rise, fall = corner_trips(setting, code, untrimmed)
+    figure("rise_v", rise)
+    params = dict(trim_params(code), emf=emf(-14), rload="1meg", stop_cycles=DEAD_CYCLES, sample_cycles=DEAD_SAMPLE)
+    data, _ = spice.run(setting, "dead_start", "dead", params, outputs=["dead.txt"])
+    wave = data["dead.txt"]
+    t, vout, pg = wave["time"], wave["v(vout)"], wave["v(pg)"]
+    figure("cycles_run", t[-1] / PERIOD)
+    figure("vout_end_v", float(vout[-1]))
+    early, reached, risen, fraction = measure.dead_start(t, vout, pg, rise)
+    figure("early_max_frac", early)
+    figure("cycles_to_rise_trip", reached / PERIOD)
+    if risen is not None:
+        figure("cycles_to_pg", risen / PERIOD)
+        figure("vout_at_pg_v", float(np.interp(risen, t, vout)))
+    figure("pg_frac", fraction)

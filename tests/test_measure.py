@@ -522,3 +522,57 @@ def test_next_hold_steps_the_way_the_drift_points():
 def test_next_hold_gives_up(holds):
     with pytest.raises(measure.MeasureError):
         measure.next_hold(holds, 0.04)
+
+
+# DEAD START
+
+def dead_wave(pg_early=0.0):
+    t = np.linspace(0, 100e-6, 1001)
+    vout = np.minimum(t / 100e-6 * 1.5, 1.5)
+    pg = np.where(t >= 90e-6, vout, pg_early * vout)
+    return t, vout, pg
+
+
+def test_dead_start_known_answer():
+    t, vout, pg = dead_wave()
+    early, reached, risen, end = measure.dead_start(t, vout, pg, 1.2)
+    assert early == 0.0
+    assert reached == pytest.approx(80e-6, abs=0.2e-6)
+    assert risen == pytest.approx(90e-6, abs=0.2e-6)
+    assert end == pytest.approx(1.0)
+
+
+def test_dead_start_sees_early_pg():
+    t, vout, pg = dead_wave(0.3)
+    assert measure.dead_start(t, vout, pg, 1.2)[0] == pytest.approx(0.3)
+    # PG that rises before the trip counts as early, PG after it does not
+    assert measure.dead_start(t, vout, pg, 1.2)[0] > measure.dead_start(*dead_wave(), 1.2)[0]
+
+
+def test_dead_start_needs_the_trip_and_a_dead_start():
+    t, vout, pg = dead_wave()
+    with pytest.raises(MeasureError):
+        measure.dead_start(t, vout, pg, 1.6)
+    with pytest.raises(MeasureError):
+        measure.dead_start(t, vout + 0.5, pg, 1.2)
+    with pytest.raises(MeasureError):
+        measure.dead_start(t, vout[:-1], pg, 1.2)
+
+
+def test_settled_clamp_known_answer():
+    off, offset = measure.settled_clamp([1.0, 1.72], [0.5, 0.7], [0.7, 0.705], 0.7 / 1.7)
+    assert off == pytest.approx(0.005 / 0.705)
+    assert offset == pytest.approx(0.02, abs=1e-9)
+
+
+@pytest.mark.parametrize("vout, vref", [(1.72, 0.69), (1.78, 0.7), (1.62, 0.7)])
+def test_settled_clamp_fails_short(vout, vref):
+    with pytest.raises(MeasureError):
+        measure.settled_clamp([vout], [vref], [0.705], 0.7 / 1.7)
+
+
+def test_settled_clamp_garbled():
+    with pytest.raises(MeasureError):
+        measure.settled_clamp([1.7, 1.7], [0.7], [0.7], 0.4)
+    with pytest.raises(MeasureError):
+        measure.settled_clamp([1.7], [0.7], [0.7], 1.4)

@@ -371,3 +371,47 @@ def brownout(t, vout, pg, ready, before, held, ramp, settle):
     rises = np.nonzero((armed[span][:-1] < 0.5) & (armed[span][1:] >= 0.5))[0]
     ready_at = float(t[span][rises[-1] + 1]) if len(rises) else None
     return float(np.max(fraction[inside])), float(np.min(fraction[late])), ready_at
+
+
+# DEAD START
+
+DEAD_FLOOR = 0.1  # V: below this VOUT the ratio PG/VOUT says nothing about the monitor
+
+
+def dead_start(t, vout, pg, rise):
+    """PG on a dead start: the highest PG/VOUT before VOUT first reaches the rising trip (VOUT at or above
+    DEAD_FLOOR), the time VOUT reaches the trip, the time PG first passes 0.9 VOUT, and PG/VOUT at the end."""
+    t, (vout, pg) = _checked(t, vout, pg)
+    if not DEAD_FLOOR < rise:
+        raise MeasureError(f"rising trip {rise} V is not above {DEAD_FLOOR} V")
+    if vout[0] > DEAD_FLOOR:
+        raise MeasureError(f"VOUT starts at {vout[0]:.3f} V, not dead")
+    reached = np.nonzero(vout >= rise)[0]
+    if not len(reached):
+        raise MeasureError(f"VOUT never reaches the rising trip {rise:.4f} V (highest {np.max(vout):.4f} V)")
+    before = (np.arange(len(t)) < reached[0]) & (vout >= DEAD_FLOOR)
+    if not np.any(before):
+        raise MeasureError("no samples between the floor and the rising trip")
+    early = float(np.max(pg_fraction(vout[before], pg[before])))
+    if vout[-1] <= 0:
+        raise MeasureError("VOUT is not positive at the end")
+    fraction = pg[-1] / vout[-1]
+    risen = np.nonzero((vout >= DEAD_FLOOR) & (pg >= 0.9 * np.maximum(vout, DEAD_FLOOR)))[0]
+    pg_at = float(t[risen[0]]) if len(risen) else None
+    return early, float(t[reached[0]]), pg_at, float(fraction)
+
+
+def settled_clamp(vout, vref, vcopy, tap_fraction, share=0.01, band=0.05):
+    """At the last sample: VREF's distance from its unfiltered copy as a share of the copy, and VOUT's distance
+    from the clamp VREF / tap_fraction; an error unless they lie within share and band."""
+    vout, vref, vcopy = (np.asarray(values, dtype=float) for values in (vout, vref, vcopy))
+    if not (len(vout) == len(vref) == len(vcopy)) or len(vout) == 0:
+        raise MeasureError("VOUT, VREF and its copy must be samples of equal length")
+    if not 0 < tap_fraction < 1 or vcopy[-1] <= 0:
+        raise MeasureError("no clamp from a tap fraction outside (0, 1) or a copy that is not positive")
+    off = float(abs(vref[-1] - vcopy[-1]) / vcopy[-1])
+    clamp = float(vref[-1] / tap_fraction)
+    if off > share or abs(vout[-1] - clamp) > band:
+        raise MeasureError(f"not settled: VREF {100 * off:.2f} % from its copy, VOUT {vout[-1]:.4f} V against "
+                           f"the clamp {clamp:.4f} V")
+    return off, float(vout[-1] - clamp)
