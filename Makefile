@@ -59,16 +59,20 @@ tables: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# Drawn rectifier core, from the kit's Magic device generators
+# Drawn blocks, from the kit's Magic device generators
 gds: venv
 	$(PYTHON) layout/rect_core.py
+	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/vref.py
+	$(PYTHON) layout/pg_comp.py
 
 # Extracted core for our own runs (make whole, loss, trim-temperature)
 extract: gds
 	signoff extract signoff/rect_core.toml rect_core
 
 plot: gds
-	$(PYTHON) layout/plot.py
+	$(PYTHON) layout/plot.py doc/rect_core_layout.png rect_core
+	$(PYTHON) layout/plot.py doc/monitor_layout.png bias vref pg_comp
 
 # Datasheet plots from the records in build/records
 plots: venv

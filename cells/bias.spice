@@ -23,7 +23,6 @@ XMPC2 p1 vcp a2 vout sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * GATE HOLD
 XCP p1 vout sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, p1 follows a fast VOUT edge
 XCV vcp vout sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, vcp follows a fast VOUT edge
-CHW vout gnd 0.2p $ estimated bottom-plate load
 
 * CASCODE BIAS
 XMNB dnb n1 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2.8 nA
@@ -35,8 +34,6 @@ XMPB2 ab vcp vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 p
 * While the core is off, sx follows VOUT and pulls p1 and vcp low. Pulling n1 up
 * alone is not enough, because the cascodes stay off while vcp sits near VOUT.
 XCS sx vout sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against 50 fF on sx, so a VOUT step reaches sx
-CSW sx gnd 10f $ estimated top-plate and wire load
-CSB vout gnd 50f $ estimated bottom-plate load, on the storage node
 XSP sx vout vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off-state leak for slow ramps, 0.34 nA at ff_hot
 XSD sx n1 gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 times MN1, empties sx within microseconds once n1 is up
 XSV vcp sx gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt to work from 0.9 V, overrides the weak MPB stack

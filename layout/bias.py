@@ -2,13 +2,11 @@
 """Draws bias into build/gds/bias.gds from the kit's Magic device generators."""
 
 import os
-import subprocess
-import sys
 
 import gdstk
 
 import kit
-from kit import BUILD, PDK, label, rect, shapes, via1, via2, via3
+from kit import BUILD, Layout, label, rect, rings, shapes, string_terminals, via1, via2, via3
 
 # SIZES (um), as in cells/bias.spice
 # Generator widths are per finger; a device drawn as units is merged back in LVS.
@@ -32,17 +30,17 @@ START_CAP = 16             # XCS
 
 # FLOOR PLAN (um)
 GAP = 1.2                  # between devices in a row
-PITCH_P = MIRROR[1] + 1.6  # PMOS columns
+PITCH_P = MIRROR[1] + 1.25 # PMOS columns (psdm.1)
 PITCH_N = UNIT[1] + 1.6    # NMOS unit columns
 TRACK_PITCH = 0.8          # metal 3 tracks
 TRACK_WIDTH = 0.5
 BAND_MARGIN = 1.0          # device to first track
 RING_MARGIN = 1.5          # device or track to ring centre line
-SPINE_PITCH = 0.8          # metal 2 risers left of the rings
-SPINE_CLEAR = 2.5          # leftmost ring to the first riser
-RING_SPACE = 3.0           # between the substrate and well rings
-STRING_CLEAR = 3.0         # NMOS ring to the string's ring
-LANE_PITCH = 1.0           # metal 4 lanes to the capacitor plates
+SPINE_PITCH = 0.6          # metal 2 risers left of the rings
+SPINE_CLEAR = 1.5          # leftmost ring to the first riser
+RING_SPACE = 1.0           # between the substrate and well rings
+STRING_CLEAR = 2.0         # rings to the string's ring, where the port tracks end
+LANE_PITCH = 0.8           # metal 4 lanes to the capacitor plates
 CAP_GAP = 2.0
 
 
@@ -104,12 +102,16 @@ STACK_ROW = [
     ("leak", ("vout", "sx"), "vout"),             # XSP
 ]
 
-# Tracks of each band, bottom up. A terminal rises or falls to the band next to its row that has its net.
+# Tracks of each band, bottom up. A terminal falls to the band below its row if that has its net, or
+# else rises to the band above. Rows share a band only where their terminals cannot meet; a net on
+# several bands is joined on its spine riser.
 BANDS = {
     "n_low": ["gnd", "nr"],
-    "n_mid": ["n1", "dn2", "dnb", "gnd"],
+    "n_units": ["n1", "dn2"],
+    "n_support": ["gnd", "dnb", "dn2", "n1"],
     "n_high": ["p1", "vcp", "sx"],
-    "p_low": ["vout", "p1", "ab", "vcp", "sx"],
+    "p_stack": ["vout", "ab", "vcp", "sx"],
+    "p_low": ["vout", "p1"],
     "p_mid": ["a1", "a2", "a3", "a4", "a5", "a6"],
     "p_high": ["vout", "vcp", "n1", "p1", "ivref", "icmp", "ilim", "icopy"],
 }
@@ -120,107 +122,8 @@ def generate():
     return kit.generate(devices(), os.path.join(BUILD, "devices", "bias"))
 
 
-def rings(boxes, folder):
-    """Substrate and n-well guard rings from the kit's Magic helpers: name -> (kind, centre-line box)."""
-    script = ["drc off"]
-    for name, (kind, (x0, y0, x1, y1)) in boxes.items():
-        draw = "sky130::nwell_draw" if kind == "nwell" else "sky130::subconn_guard_draw"
-        script += [f"load {name}", f"box {x0:.3f}um {y0:.3f}um {x1:.3f}um {y1:.3f}um", draw,
-                   f"gds write {os.path.join(folder, name)}.gds"]
-    script.append("quit -noprompt")
-    path = os.path.join(folder, "rings.tcl")
-    with open(path, "w") as handle:
-        handle.write("\n".join(script) + "\n")
-    rc = os.path.join(PDK, "libs.tech", "magic", "sky130A.magicrc")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, path], cwd=folder,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(f"magic exited with {result.returncode} drawing the rings")
-    return {name: gdstk.read_gds(os.path.join(folder, name + ".gds")).top_level()[0].copy(name)
-            for name in boxes}
-
-
-def mos_terminals(cell):
-    """First-metal strips (x, y bottom, y top) and gate bars (x0, y0, x1, y1) above and below the channel."""
-    (_, bottom), (_, top) = shapes(cell, "diff")[0]
-    found = {"strips": [], "above": [], "below": []}
-    for (x0, y0), (x1, y1) in shapes(cell, "met1"):
-        if y1 - y0 > x1 - x0 and y0 < top and y1 > bottom:
-            found["strips"].append(((x0 + x1) / 2, y0, y1))
-        else:
-            found["above" if y0 >= top else "below"].append((x0, y0, x1, y1))
-    found["strips"].sort()
-    return found
-
-
-class Layout:
-    def __init__(self, cells):
-        self.top = gdstk.Cell("bias")
-        self.cells = cells
-        self.risers = []        # (x, y0, y1, net) on metal 2
-        self.landings = {}      # (band, net) -> x of every riser landing on its track
-        self.tracks = {}        # (band, net) -> y
-
-    def band(self, name, bottom):
-        for i, net in enumerate(BANDS[name]):
-            self.tracks[name, net] = bottom + BAND_MARGIN + i * TRACK_PITCH
-        return bottom + 2 * BAND_MARGIN + (len(BANDS[name]) - 1) * TRACK_PITCH
-
-    def riser(self, net, x, y, band):
-        level = self.tracks[band, net]
-        rect(self.top, "met2", x - 0.13, min(y, level), x + 0.13, max(y, level))
-        via2(self.top, x, level)
-        self.risers.append((x, min(y, level) - 0.2, max(y, level) + 0.2, net))
-        self.landings.setdefault((band, net), []).append(x)
-
-    def row(self, instances, centre_y, x0, below, above, pitch=None):
-        """Places a row of transistors and takes each terminal to its band; returns the row's right end."""
-        x = x0
-        for k, (name, strips, gate) in enumerate(instances):
-            cell = self.cells[name]
-            (left, _), (right, _) = cell.bounding_box()
-            centre = x0 + k * pitch if pitch else x - left
-            self.top.add(gdstk.Reference(cell, (centre, centre_y)))
-            found = mos_terminals(cell)
-            for (strip_x, y0, y1), net in zip(found["strips"], strips):
-                middle = centre_y + (y0 + y1) / 2
-                via1(self.top, centre + strip_x, middle)
-                self.riser(net, centre + strip_x, middle, above if net in BANDS[above] else below)
-
-            # fingers' gate bars joined at each end; the gate leaves from the first finger
-            for side in ("above", "below"):
-                bars = found[side]
-                rect(self.top, "met1", centre + min(bar[0] for bar in bars), centre_y + bars[0][1],
-                     centre + max(bar[2] for bar in bars), centre_y + bars[0][3])
-            side = "above" if gate in BANDS[above] else "below"
-            bar = found[side][0]
-            spot = centre + (bar[0] + bar[2]) / 2
-            middle = centre_y + (bar[1] + bar[3]) / 2
-            via1(self.top, spot, middle)
-            self.riser(gate, spot, middle, above if side == "above" else below)
-            x = centre + right + GAP
-        return x - GAP
-
-    def tie(self, ring, side_y, x, net, band, count=4):
-        """Contacts along a ring's bottom or top side, up to its track."""
-        pitch = 0.36
-        for i in range(count):
-            rect(self.top, "mcon", x + i * pitch - 0.085, side_y - 0.085, x + i * pitch + 0.085, side_y + 0.085)
-        rect(self.top, "met1", x - 0.145, side_y - 0.115, x + (count - 1) * pitch + 0.145, side_y + 0.115)
-        spot = x + (count - 1) * pitch / 2
-        via1(self.top, spot, side_y)
-        self.riser(net, spot, side_y, band)
-
-    def check(self):
-        """Risers of different nets must not overlap on metal 2."""
-        for i, (x, y0, y1, net) in enumerate(self.risers):
-            for other_x, other_y0, other_y1, other_net in self.risers[i + 1:]:
-                if net != other_net and abs(x - other_x) < 0.5 and y0 < other_y1 and other_y0 < y1:
-                    sys.exit(f"risers of {net} and {other_net} meet at x = {x:.2f}")
-
-
 def draw(cells):
-    layout = Layout(cells)
+    layout = Layout("bias", cells, BANDS, GAP, TRACK_PITCH, BAND_MARGIN)
     top = layout.top
     mirrors, cascodes = mirror_rows()
     height = lambda name: cells[name].bounding_box()[1][1] - cells[name].bounding_box()[0][1]
@@ -230,67 +133,55 @@ def draw(cells):
     ring_bottom = 0.0
     y = layout.band("n_low", ring_bottom + RING_MARGIN - BAND_MARGIN)
     units_y = y + row_height(unit_row()) / 2
-    y = layout.band("n_mid", y + row_height(unit_row()))
+    y = layout.band("n_units", y + row_height(unit_row()))
+    y = layout.band("n_support", y - BAND_MARGIN)
     support_y = y + row_height(SUPPORT_ROW) / 2
     y = layout.band("n_high", y + row_height(SUPPORT_ROW))
     n_top = y - BAND_MARGIN + RING_MARGIN
     x0 = RING_MARGIN
     unit_width = cells["unit"].bounding_box()[1][0]
-    n_right = layout.row(unit_row(), units_y, x0 + unit_width, "n_low", "n_mid", pitch=PITCH_N) + unit_width
-    n_right = max(n_right, layout.row(SUPPORT_ROW, support_y, x0, "n_mid", "n_high"))
+    n_right = layout.row(unit_row(), units_y, x0 + unit_width, "n_low", "n_units", pitch=PITCH_N)
+    n_right = max(n_right, layout.row(SUPPORT_ROW, support_y, x0, "n_support", "n_high"))
     n_right += RING_MARGIN
 
     # N-WELL RING: stack and leak, mirrors, cascodes
     p_bottom = n_top + RING_SPACE
     y = p_bottom + RING_MARGIN + row_height(STACK_ROW) / 2
     stack_y = y
-    y = layout.band("p_low", y + row_height(STACK_ROW) / 2)
+    y = layout.band("p_stack", y + row_height(STACK_ROW) / 2)
+    y = layout.band("p_low", y - BAND_MARGIN)
     mirror_y = y + row_height(mirrors) / 2
     y = layout.band("p_mid", y + row_height(mirrors))
     cascode_y = y + row_height(cascodes) / 2
     y = layout.band("p_high", y + row_height(cascodes))
     p_top = y - BAND_MARGIN + RING_MARGIN
     mirror_width = cells["mirror"].bounding_box()[1][0]
-    layout.row(STACK_ROW, stack_y, x0, "p_low", "p_low")
-    p_right = layout.row(mirrors, mirror_y, x0 + mirror_width, "p_low", "p_mid", pitch=PITCH_P) + mirror_width
+    layout.row(STACK_ROW, stack_y, x0, "p_stack", "p_stack")
+    p_right = layout.row(mirrors, mirror_y, x0 + mirror_width, "p_low", "p_mid", pitch=PITCH_P)
     layout.row(cascodes, cascode_y, x0 + mirror_width, "p_mid", "p_high", pitch=PITCH_P)
     p_right += RING_MARGIN
 
     # RESISTOR STRING
-    # Segments run left to right XR1A, XR1B, XR1C between one dummy at each end. Joints alternate top and
-    # bottom, so nr leaves from the first segment's bottom and gnd from the last one's.
+    # Strips run dummy, XR1A, XR1B, XR1C, dummy from left to right. Joints alternate top and bottom, so nr
+    # leaves from the first segment's bottom and gnd from the last one's; the dummies are shorted to gnd.
     string = cells["string"]
-    (s_left, s_bottom), (s_right, s_top) = string.bounding_box()
-    string_x = n_right + STRING_CLEAR - s_left
-    string_y = ring_bottom - s_bottom - 0.3
-    top.add(gdstk.Reference(string, (string_x, string_y)))
-    pads = sorted(((x0_ + x1_) / 2 + string_x, y0_ + string_y, y1_ + string_y)
-                  for (x0_, y0_), (x1_, y1_) in shapes(string, "met1"))
-    lower = [pad for pad in pads if pad[1] < string_y]
-    upper = [pad for pad in pads if pad[1] > string_y]
-    taps = shapes(string, "tap")
-    ring_low = string_y + min(box[0][1] for box in taps) + 0.085
-    for j in range(1, 3 * SEGMENTS):
-        pair = (upper if j % 2 else lower)[j:j + 2]
+    (s_left, s_bottom), _ = string.bounding_box()
+    origin = (max(n_right, p_right) + STRING_CLEAR - s_left, ring_bottom - s_bottom - 0.3)
+    top.add(gdstk.Reference(string, origin))
+    lower, upper, (ring_left, ring_low, ring_right, ring_high) = string_terminals(string, origin)
+    for j in range(3 * SEGMENTS - 1):
+        pair = (upper if j % 2 == 0 else lower)[j + 1:j + 3]
         rect(top, "met1", pair[0][0] - 0.125, pair[0][1], pair[1][0] + 0.125, pair[0][2])
-    for pad in (lower[0], lower[-1], upper[0], upper[-1], lower[3 * SEGMENTS]):
-        if pad[1] > string_y:
-            continue
+    for pad in (lower[0], lower[-1], lower[3 * SEGMENTS]):
         rect(top, "met1", pad[0] - 0.125, ring_low, pad[0] + 0.125, pad[2])
-    for pad in (upper[0], upper[-1]):  # dummies' upper ends to the ring's top side
-        ring_high = string_y + max(box[1][1] for box in taps) - 0.085
+    for pad in (upper[0], upper[-1]):
         rect(top, "met1", pad[0] - 0.125, pad[1], pad[0] + 0.125, ring_high)
-    first = lower[1]
-    via1(top, first[0], first[1] + 0.3)
-    layout.riser("nr", first[0], first[1] + 0.3, "n_low")
-    string_left = string_x + s_left + 0.085
-    string_right = string_x + s_right
-    for side_y in (ring_low, string_y + max(box[1][1] for box in taps) - 0.085):
-        for i in range(3):
-            rect(top, "mcon", lower[0][0] + i * 0.36 - 0.085, side_y - 0.085,
-                 lower[0][0] + i * 0.36 + 0.085, side_y + 0.085)
-        rect(top, "met1", string_left + 0.3, side_y - 0.115, string_right - 0.3, side_y + 0.115)
-    layout.tie(None, ring_low, string_left + 1.0, "gnd", "n_low")
+    for side_y in (ring_low, ring_high):
+        layout.contacts(ring_left + 0.2, ring_right - 0.2, side_y)
+    via1(top, lower[1][0], lower[1][1] + 0.3)
+    layout.riser("nr", lower[1][0], lower[1][1] + 0.3, "n_low")
+    via1(top, ring_left + 0.2, ring_low)
+    layout.riser("gnd", ring_left + 0.2, ring_low, "n_low")
 
     # RINGS
     made = rings({"bias_psub": ("psub", (0, ring_bottom, n_right, n_top)),
@@ -298,29 +189,29 @@ def draw(cells):
                  os.path.join(BUILD, "devices", "bias"))
     for cell in made.values():
         top.add(gdstk.Reference(cell))
-    layout.tie("psub", ring_bottom, 0.5, "gnd", "n_low")
-    layout.tie("nwell", p_bottom, 0.5, "vout", "p_low")
+    layout.tie(ring_bottom, 0.5, n_right - 0.5, "gnd", "n_low")
+    layout.tie(p_bottom, 0.5, p_right - 0.5, "vout", "p_stack")
 
     # CAPACITORS
     # Top plates drop to metal 4 lanes below the row; the lane of the leftmost capacitor is the highest,
     # so no drop crosses a lane. Bottom plates rise to one lane above the row.
     caps = [("hold_cap", "p1"), ("hold_cap", "vcp"), ("start_cap", "sx")]
-    lanes_bottom = p_top + 2.0
-    cap_bottom = lanes_bottom + len(caps) * LANE_PITCH + 1.0
+    lanes_bottom = p_top + 1.0
+    cap_bottom = lanes_bottom + len(caps) * LANE_PITCH + 0.5
     x = x0
     plates = []
     cap_top = 0.0
-    for i, (name, net) in enumerate(caps):
+    for name, net in caps:
         cap = cells[name]
         (left, bottom), (right, high) = cap.bounding_box()
         origin = (x - left, cap_bottom - bottom)
         top.add(gdstk.Reference(cap, origin))
-        plate, bottom_contact = sorted(shapes(cap, "met4"), key=lambda box: box[0][0])
+        plate, contact = sorted(shapes(cap, "met4"), key=lambda box: box[0][0])
         plates.append((net, origin[0] + (plate[0][0] + plate[1][0]) / 2, origin[1] + plate[0][1],
-                       origin[0] + (bottom_contact[0][0] + bottom_contact[1][0]) / 2, origin[1] + bottom_contact[1][1]))
+                       origin[0] + (contact[0][0] + contact[1][0]) / 2, origin[1] + contact[1][1]))
         cap_top = max(cap_top, origin[1] + high)
         x = origin[0] + right + CAP_GAP
-    vout_lane = cap_top + 1.5
+    vout_lane = cap_top + 1.0
     lanes = {}
     for i, (net, middle, plate_bottom, contact_x, contact_top) in enumerate(plates):
         lane = lanes_bottom + (len(plates) - 1 - i) * LANE_PITCH
@@ -330,7 +221,10 @@ def draw(cells):
 
     # SPINE
     # One metal 2 riser a net, left of the rings, joining its tracks, lanes and ports
-    spine_nets = ["gnd", "vout", "p1", "vcp", "sx", "n1", "dn2", "dnb", "nr"]
+    bands_of = {}
+    for band, net in layout.landings:
+        bands_of.setdefault(net, []).append(band)
+    spine_nets = [net for net in bands_of if len(bands_of[net]) > 1 or net in lanes or net == "vout"]
     spine = {net: -SPINE_CLEAR - i * SPINE_PITCH for i, net in enumerate(spine_nets)}
     extent = {}
     for (band, net), y in layout.tracks.items():
