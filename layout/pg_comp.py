@@ -21,7 +21,7 @@ PAIR = [["dummy", "XINTAP", "XINREF", "XINREF", "XINTAP", "XINTAP", "XINREF", "X
 # in the middle column, one row apart.
 LOAD = [["dummy", "XXREF", "XDTAP", "XXTAP", "XXTAP", "XXREF", "XDREF", "XXTAP", "dummy"],
         ["dummy", "XXTAP", "XDREF", "XXREF", "XXREF", "XXTAP", "XDTAP", "XXREF", "dummy"]]
-MIRRORS = ["icmp", "pgate"]  # gate nets of the interdigitated current-mirror rows
+MIRRORS = [("icmp", "nmos"), ("pgate", "pmos")]  # gate nets of the interdigitated current-mirror rows
 TRIM = ["XTRIM", "XTG"]      # name prefixes of the trim group
 SWITCH = re.compile(r"XTG(\d+)_(\d+)[NP]$")
 
@@ -39,7 +39,7 @@ def tree_order(device):
 ROW_WIDTH = 80.0       # other devices wrap at this width
 DEVICE_GAP = 0.4       # between generated device outlines
 RING_CLEAR = 0.35      # device outline or via pad to the inner edge of the row's tap ring
-TAP = 0.17             # ring tap and local-interconnect width
+TAP = 0.17             # ring tap width of the kit's ring helpers
 IMPLANT = 0.125
 WELL = 0.18
 VIA_RISE = 0.35        # source/drain via above the diffusion
@@ -54,7 +54,9 @@ SPINE_WIDTH = 0.3
 CAP_GAP = 2.5          # between capacitor plates
 CAP_DROP = 1.6         # bottom plate edge to the via3 below it (capm.2b_a, capm.11)
 CAP_MAX = 30.0         # largest side the generator draws
+SHORT_FINGER = 0.25    # at this length and below, the generator puts every other gate contact on top
 NETLIST = os.path.join(ROOT, "cells", "pg_comp.spice")
+FOLDER = os.path.join(BUILD, "devices", "pg_comp")
 
 
 # NETLIST
@@ -81,9 +83,10 @@ def parse(path):
 
 
 def kind(device):
-    if "cap_mim" in device["model"]:
-        return "cap"
-    return "pmos" if "pfet" in device["model"] else "nmos"
+    for word, found in (("cap_mim_m3", "cap"), ("pfet_01v8", "pmos"), ("nfet_01v8", "nmos")):
+        if word in device["model"]:
+            return found
+    sys.exit(f"{device['name']}: no placement for {device['model']}")
 
 
 # GROUPS
@@ -129,7 +132,7 @@ def expand(rows, counts):
                 share = counts[item["name"]]
                 if item["nf"] % share:
                     sys.exit(f"{item['name']}: nf={item['nf']} does not split into {share} parts")
-                parts.append(dict(item, w=item["w"] / share, nf=item["nf"] // share, part=True))
+                parts.append(dict(item, w=item["w"] / share, nf=item["nf"] // share))
             else:
                 parts.append("dummy")
         sample = next((part for part in parts if part != "dummy"), None)
@@ -141,9 +144,9 @@ def expand(rows, counts):
     return result
 
 
-def interdigitate(devices, used, gate):
-    """Every MOS with this gate net, spread evenly by drain net, between two dummies."""
-    members = [device for device in devices if device["name"] not in used and kind(device) != "cap"
+def interdigitate(devices, used, gate, wanted):
+    """Every MOS of this kind with this gate net, spread evenly by drain net, between two dummies."""
+    members = [device for device in devices if device["name"] not in used and kind(device) == wanted
                and device["nets"][1] == gate]
     if not members:
         return []
@@ -151,18 +154,23 @@ def interdigitate(devices, used, gate):
     for device in members:
         by_drain.setdefault(device["nets"][0], []).append(device)
         used.add(device["name"])
-    # Each drain net's k-th unit sits at (k + 1/2)/n of the row, so every net is centred.
-    slots = sorted(((k + 0.5) / len(group), index, device) for index, group in enumerate(by_drain.values())
-                   for k, device in enumerate(group))
-    order = ["dummy"] + [device for _, _, device in slots] + ["dummy"]
-    return expand([order], {device["name"]: 1 for device in members})
+    # Each drain net's k-th unit sits at (k + 1/2)/n of the row, so every net is centred; ties swap
+    # order in the right half, so that nets of equal count share their centroid.
+    slots = sorted(((k + 0.5) / len(group), index if (k + 0.5) / len(group) < 0.5 else -index, device["name"],
+                    device) for index, group in enumerate(by_drain.values()) for k, device in enumerate(group))
+    order = [device for *_, device in slots]
+    # A long row folds in two; the order is mirror-symmetric, so the halves stacked are point-symmetric.
+    span = sum(device["nf"] * (device["l"] + 1.2) + DEVICE_GAP for device in order)
+    halves = [order[:len(order) // 2], order[len(order) // 2:]] if span > ROW_WIDTH else [order]
+    return expand([["dummy"] + half + ["dummy"] for half in halves], {device["name"]: 1 for device in members})
 
 
-def wrap(devices, width, cells):
+def wrap(devices, width, cells, pitch=None):
     """Devices in netlist order, one row after another up to the row width."""
     rows, current, used = [], [], 0.0
     for device in devices:
-        size = outline(cells[cell_name(device)])[1][0] - outline(cells[cell_name(device)])[0][0] + DEVICE_GAP
+        (left, _), (right, _) = outline(cells[cell_name(device)])
+        size = pitch or right - left + DEVICE_GAP
         if current and used + size > width:
             rows.append(current)
             current, used = [], 0.0
@@ -184,10 +192,10 @@ def cap_split(device):
 def cell_name(device):
     if kind(device) == "cap":
         _, w, l = cap_split(device)
-        key = f"mim_w{w:g}_l{l:g}"
+        key = f"{device['model'][14:]}_w{w:g}_l{l:g}"
     else:
         key = f"{device['model'][14:]}_w{device['w'] / device['nf']:g}_l{device['l']:g}_nf{device['nf']}"
-    return key.replace(".", "p")
+    return "pg_comp_" + key.replace(".", "p")
 
 
 def generate(units):
@@ -202,7 +210,7 @@ def generate(units):
             finger = round(device["w"] / device["nf"], 3)
             wanted[cell_name(device)] = (device["model"], f"w {finger} l {device['l']} nf {device['nf']} "
                                                           "guard 0 topc 0 botc 1")
-    return kit.generate(wanted, os.path.join(BUILD, "devices", "pg_comp"))
+    return kit.generate(wanted, FOLDER)
 
 
 def outline(cell):
@@ -210,7 +218,7 @@ def outline(cell):
 
 
 def terminals(cell):
-    """Source/drain strips (x, top), the gate contact (x, bottom) and the diffusion of a generated MOS."""
+    """Source/drain strips (x, top), the span of the gate contacts (left, right, bottom) and the diffusion."""
     (left, bottom), (right, top) = max(shapes(cell, "diff"), key=lambda box: box[1][1] - box[0][1])
     strips, pads = [], []
     for (x0, y0), (x1, y1) in shapes(cell, "met1"):
@@ -218,32 +226,37 @@ def terminals(cell):
             strips.append(((x0 + x1) / 2, y1))
         elif y1 <= bottom:
             pads.append((x0, y0, x1, y1))
-    pad = max(pads, key=lambda box: box[2] - box[0])
-    return sorted(strips), ((pad[0] + pad[2]) / 2, pad[1]), (bottom, top)
+        else:
+            sys.exit(f"{cell.name}: a gate contact above the fingers would meet the source/drain vias")
+    gate = (min(pad[0] for pad in pads), max(pad[2] for pad in pads), min(pad[1] for pad in pads))
+    return sorted(strips), gate, (bottom, top)
 
 
 # ROWS
 # A row is laid out in its own frame first (MOS diffusion bottoms or capacitor plates on y = 0), so that
 # the riser positions are known before the channels between rows are packed.
 
-def mos_row(cells, row, kind_of_row):
-    """Units left to right; gate vias below, source/drain vias above, one ring tie above its top left."""
+def mos_row(cells, row, kind_of_row, pitch=None):
+    """Units left to right (centred on a common pitch if given); gate vias below, source/drain vias above,
+    one ring tie above its top left."""
     placed, below, above, x = [], [], [], 0.0
     low, high = 0.0, 0.0
     for device in row:
         cell = cells[cell_name(device)]
         (left, bottom_edge), (right, top_edge) = outline(cell)
         strips, gate, (bottom, top) = terminals(cell)
-        dx, dy = x - left, -bottom
+        slot = pitch or right - left + DEVICE_GAP
+        dx, dy = snap(x + (slot - DEVICE_GAP - right + left) / 2 - left), -bottom
+        x += slot
         placed.append((cell, dx, dy))
-        gate_y = gate[1] + dy - GATE_DROP
-        below.append((device["nets"][1], dx + gate[0], gate_y, gate[1] + dy))
+        gate_y = gate[2] + dy - GATE_DROP
+        below.append((device["nets"][1], snap(dx + (gate[0] + gate[1]) / 2), gate_y,
+                      (dx + gate[0], dx + gate[1], gate[2] + dy)))
         for index, (strip_x, strip_top) in enumerate(strips):
             net = device["nets"][2] if index % 2 == 0 else device["nets"][0]
             above.append((net, dx + strip_x, strip_top + dy + VIA_RISE, strip_top + dy))
         low = min(low, bottom_edge + dy, gate_y - 0.16)
         high = max(high, top_edge + dy, top - bottom + VIA_RISE + 0.16)
-        x += right - left + DEVICE_GAP
     inner = (-RING_CLEAR - 0.5, low - RING_CLEAR, x - DEVICE_GAP + RING_CLEAR, high + RING_CLEAR)
     outer = (inner[0] - TAP, inner[1] - TAP, inner[2] + TAP, inner[3] + TAP)
     bulk = {device["nets"][3] for device in row}
@@ -252,34 +265,45 @@ def mos_row(cells, row, kind_of_row):
     tie = (outer[0] + 0.3, outer[3] - TAP / 2)
     above.append((bulk.pop(), tie[0], tie[1], None))
     margin = IMPLANT + (WELL if kind_of_row == "pmos" else 0)
-    return {"kind": kind_of_row, "placed": placed, "below": below, "above": above, "ring": outer, "tie": tie,
+    return {"kind": kind_of_row, "placed": placed, "below": below, "above": above, "ring": outer,
             "low": outer[1] - margin, "high": outer[3] + margin}
 
 
 def cap_row(cells, caps):
-    """Capacitors left to right; both plates come down on met4 straps to stacked vias below the row."""
-    placed, below, x = [], [], 0.0
+    """Capacitors left to right, a split one as a square block of units joined plate to plate on met4;
+    the bottom unit of every column brings both plates down on met4 straps to stacked vias below the row."""
+    placed, below, links, x, high = [], [], [], 0.0, 0.0
     for device in caps:
         count, _, _ = cap_split(device)
         cell = cells[cell_name(device)]
         (left, bottom), (right, top) = outline(cell)
         plates = sorted(shapes(cell, "met4"), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
         top_plate, bottom_strip = plates[-1], plates[0]
-        for k in range(count * count):
-            dx, dy = x - left, -bottom
-            placed.append((cell, dx, dy))
-            for net, strap_x, strap_y in ((device["nets"][0], top_plate[0][0] + 0.6, top_plate[0][1]),
-                                          (device["nets"][1], (bottom_strip[0][0] + bottom_strip[1][0]) / 2,
-                                           bottom_strip[0][1])):
-                below.append((net, dx + strap_x, -CAP_DROP - 0.6, dy + strap_y))
+        straps = ((device["nets"][0], top_plate[0][0] + 0.6, top_plate), (device["nets"][1],
+                  (bottom_strip[0][0] + bottom_strip[1][0]) / 2, bottom_strip))
+        step = top - bottom + CAP_GAP
+        for _ in range(count):
+            dx = x - left
+            for level in range(count):
+                dy = level * step - bottom
+                placed.append((cell, dx, dy))
+                high = max(high, dy + top)
+                for net, strap_x, plate in straps:
+                    if level == 0:
+                        below.append((net, dx + strap_x, -CAP_DROP - 0.6, dy + plate[0][1]))
+                    else:
+                        links.append((dx + strap_x, dy - step + plate[1][1], dy + plate[0][1]))
             x += right - left + CAP_GAP
-    return {"kind": "cap", "placed": placed, "below": below, "above": [], "low": -CAP_DROP - 0.85, "high": 0.0}
+    return {"kind": "cap", "placed": placed, "below": below, "above": [], "links": links,
+            "low": -CAP_DROP - 0.85, "high": high}
 
 
 def draw_mos_row(top, row, shift):
     for cell, dx, dy in row["placed"]:
         top.add(gdstk.Reference(cell, (dx, dy + shift)))
-    for net, x, y, pad in row["below"]:
+    # A multi-finger gate has a contact per finger, joined by a bar that carries the via.
+    for net, x, y, (left, right, pad) in row["below"]:
+        rect(top, "met1", left, pad + shift, right, pad + shift + 0.23)
         rect(top, "met1", x - 0.13, y + shift, x + 0.13, pad + shift + 0.05)
         via1(top, x, y + shift)
     for net, x, y, strip in row["above"]:
@@ -288,8 +312,6 @@ def draw_mos_row(top, row, shift):
         else:
             rect(top, "mcon", x - 0.085, y + shift - 0.085, x + 0.085, y + shift + 0.085)
         via1(top, x, y + shift)
-    x0, y0, x1, y1 = row["ring"]
-    ring(top, (x0, y0 + shift, x1, y1 + shift), row["kind"])
 
 
 def draw_cap_row(top, row, shift):
@@ -301,32 +323,8 @@ def draw_cap_row(top, row, shift):
         via3(top, x, drop)
         rect(top, "met3", x - 0.25, drop - 0.85, x + 0.25, drop)
         via2(top, x, drop - 0.6)
-
-
-def ring(cell, box, kind_of_row):
-    """Tap ring on local interconnect, with the kit generator's section: 0.17 um tap, licons at 0.34 um."""
-    x0, y0, x1, y1 = box
-    implant = "nsdm" if kind_of_row == "pmos" else "psdm"
-    sides = [(x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1), (x0, y0 + TAP, x0 + TAP, y1 - TAP),
-             (x1 - TAP, y0 + TAP, x1, y1 - TAP)]
-    for a, b, c, d in sides:
-        rect(cell, "tap", a, b, c, d)
-        rect(cell, "li1", a, b, c, d)
-    rect(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + TAP + IMPLANT)
-    rect(cell, implant, x0 - IMPLANT, y1 - TAP - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    rect(cell, implant, x0 - IMPLANT, y0 + TAP + IMPLANT, x0 + TAP + IMPLANT, y1 - TAP - IMPLANT)
-    rect(cell, implant, x1 - TAP - IMPLANT, y0 + TAP + IMPLANT, x1 + IMPLANT, y1 - TAP - IMPLANT)
-    if kind_of_row == "pmos":
-        rect(cell, "nwell", x0 - WELL, y0 - WELL, x1 + WELL, y1 + WELL)
-    # Contact centres go on the 5 nm grid first, so that every contact keeps its 0.17 um.
-    for start, end, fixed, horizontal in ((x0, x1, y0 + TAP / 2, True), (x0, x1, y1 - TAP / 2, True),
-                                          (y0, y1, x0 + TAP / 2, False), (y0, y1, x1 - TAP / 2, False)):
-        count = int((end - start - 0.9) / 0.34) + 1
-        first = (start + end) / 2 - (count - 1) * 0.17
-        for k in range(count):
-            along, across = snap(first + k * 0.34), snap(fixed)
-            x, y = (along, across) if horizontal else (across, along)
-            rect(cell, "licon1", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    for x, low, high in row["links"]:
+        rect(top, "met4", x - 0.3, low + shift - 0.3, x + 0.3, high + shift + 0.3)
 
 
 def snap(value):
@@ -358,7 +356,7 @@ def spine_lanes(channels):
     return lanes
 
 
-def pack(channel, index, lanes, spans):
+def pack(channel, lanes):
     """Left-edge packing of each net's interval into the fewest tracks: net -> (track, left, right)."""
     xs = {}
     for net, x, _, _ in channel:
@@ -379,14 +377,14 @@ def pack(channel, index, lanes, spans):
 
 def draw(cells, rows, caps, ports):
     top = gdstk.Cell("pg_comp")
-    laid = [mos_row(cells, row, kind_of_row) for kind_of_row, row in rows]
+    laid = [mos_row(cells, row, kind_of_row, pitch) for kind_of_row, row, pitch in rows]
     if caps:
         laid.append(cap_row(cells, caps))
     channels = []
     for row in laid:
         channels += [row["below"]] + ([row["above"]] if row["kind"] != "cap" else [])
     lanes = spine_lanes(channels)
-    packed = [pack(channel, index, lanes, None) for index, channel in enumerate(channels)]
+    packed = [pack(channel, lanes) for channel in channels]
 
     # STACK
     y, heights, shifts, index = 0.0, [], [], 0
@@ -395,8 +393,7 @@ def draw(cells, rows, caps, ports):
         base = y + 0.5
         heights.append(base)
         channel_top = base + max(count - 1, 0) * TRACK_PITCH + 0.25
-        clear = CAP_DROP + 1.5 if row["kind"] == "cap" else CHANNEL_CLEAR
-        shift = channel_top + clear - row["low"]
+        shift = channel_top + CHANNEL_CLEAR - row["low"]
         shifts.append(shift)
         index += 1
         if row["kind"] == "cap":
@@ -406,6 +403,17 @@ def draw(cells, rows, caps, ports):
         heights.append(base)
         y = base + max(count - 1, 0) * TRACK_PITCH + 0.25 + 0.5
         index += 1
+
+    # RINGS
+    # The kit's ring helpers take the tap's centre line.
+    boxes = {}
+    for index, (row, shift) in enumerate(zip(laid, shifts)):
+        if row["kind"] != "cap":
+            x0, y0, x1, y1 = row["ring"]
+            box = (snap(x0 + TAP / 2), snap(y0 + shift + TAP / 2), snap(x1 - TAP / 2), snap(y1 + shift - TAP / 2))
+            boxes[f"pg_comp_ring{index}"] = ("nwell" if row["kind"] == "pmos" else "substrate", box)
+    for cell in kit.rings(boxes, FOLDER).values():
+        top.add(gdstk.Reference(cell))
 
     # DEVICES
     ends = []
@@ -437,47 +445,64 @@ def draw(cells, rows, caps, ports):
         for level in levels:
             via3(top, x, level)
 
-    # PORTS
-    for port in ports:
-        if port not in track_y:
-            sys.exit(f"port {port} reaches no device")
-        if port in lanes:
-            levels = [level for level, _, _ in track_y[port]]
-            label(top, "met4", port, lanes[port], (min(levels) + max(levels)) / 2)
+    # LABELS
+    # Inner nets are labelled too, so that the simulated extraction keeps the names that benches preset.
+    missing = [port for port in ports if port not in track_y]
+    if missing:
+        sys.exit(f"ports {', '.join(missing)} reach no device")
+    for net, found in track_y.items():
+        if net in lanes:
+            levels = [level for level, _, _ in found]
+            label(top, "met4", net, lanes[net], (min(levels) + max(levels)) / 2)
         else:
-            level, left, right = track_y[port][0]
-            label(top, "met3", port, (left + right) / 2, level)
+            level, left, right = found[0]
+            label(top, "met3", net, (left + right) / 2, level)
     return top
+
+
+def unfold(devices):
+    """Short multi-finger devices as single fingers, since their gate contacts alternate top and bottom."""
+    result = []
+    for device in devices:
+        if kind(device) != "cap" and device["nf"] > 1 and device["l"] <= SHORT_FINGER:
+            result += [dict(device, w=device["w"] / device["nf"], nf=1)] * device["nf"]
+        else:
+            result.append(device)
+    return result
 
 
 def plan(devices):
     """Rows bottom up: trim tree, input pair, load, mirrors, the rest in netlist order; then capacitors."""
     used = set()
-    rows = []
-    trim = sorted((device for device in devices if device["name"].startswith(tuple(TRIM))), key=tree_order)
+    trim = sorted(unfold(device for device in devices if device["name"].startswith(tuple(TRIM))), key=tree_order)
     used.update(device["name"] for device in trim)
     pair = units_from_order(devices, used, PAIR)
     load = units_from_order(devices, used, LOAD)
-    mirrors = [interdigitate(devices, used, gate) for gate in MIRRORS]
-    rest = [device for device in devices if device["name"] not in used]
+    mirrors = [interdigitate(devices, used, gate, wanted) for gate, wanted in MIRRORS]
+    rest = unfold(device for device in devices if device["name"] not in used)
     caps = [device for device in rest if kind(device) == "cap"]
     return trim, pair, load, mirrors, rest, caps
 
 
 def main():
-    ports, devices = parse(NETLIST)
+    ports, devices = parse(sys.argv[1] if len(sys.argv) > 1 else NETLIST)
     trim, pair, load, mirrors, rest, caps = plan(devices)
     loose = [device for device in trim + rest if kind(device) != "cap"]
     fixed = [unit for group in [pair, load] + mirrors for row in group for unit in row]
     cells = generate(loose + fixed + caps)
+    # The trim rows share one pitch, so that each switch's NMOS sits under its PMOS.
+    pitch = max((outline(cells[cell_name(device)])[1][0] - outline(cells[cell_name(device)])[0][0]
+                 for device in trim), default=0.0) + DEVICE_GAP
     rows = []
     for wanted in ("nmos", "pmos"):
-        rows += [(wanted, row) for row in wrap([d for d in trim if kind(d) == wanted], ROW_WIDTH, cells)]
-    rows += [(kind(row[0]), row) for row in pair + load]
-    for group in mirrors:
-        rows += [(kind(row[0]), row) for row in group]
+        group = [device for device in trim if kind(device) == wanted]
+        rows += [(wanted, row, pitch) for row in wrap(group, ROW_WIDTH, cells, pitch)]
+    for group in [pair, load] + mirrors:
+        rows += [(kind(row[0]), row, None) for row in group]
     for wanted in ("nmos", "pmos"):
-        rows += [(wanted, row) for row in wrap([d for d in rest if kind(d) == wanted], ROW_WIDTH, cells)]
+        for bulk in dict.fromkeys(device["nets"][3] for device in rest if kind(device) == wanted):
+            group = [device for device in rest if kind(device) == wanted and device["nets"][3] == bulk]
+            rows += [(wanted, row, None) for row in wrap(group, ROW_WIDTH, cells)]
     kit.write(draw(cells, rows, caps, ports), "pg_comp")
 
 
