@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/run.py
 
-.PHONY: all whole model model-records venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise plots clean
+.PHONY: all whole model model-records venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise dead-start plots clean
 
 # Whole harvester at -14 dBm into 1 MOhm, typical: PG, then the model against the settled output
 all: whole model
@@ -46,6 +46,17 @@ loss: extract
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/crossings.py | tee build/crossings.log
+
+# Dead start at -14 dBm into 1 MOhm at every corner, side by side, judged by signoff sim outside CI
+dead-start: gds
+	@mkdir -p build/dead_start
+	@jobs=""; for corner in tt ss_cold ff_hot; do \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/dead_start.toml dead_start --corner $$corner \
+	    --out build/dead_start/$$corner > build/dead_start/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	status=0; for job in $$jobs; do wait $$job || status=1; done; \
+	for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep -E "^(dead_start|row|failure)" build/dead_start/$$corner.log; done; \
+	exit $$status
 
 # Limiter peak for 200 uA ramped in over 1 us, at every corner
 limiter-fast-rise: extract

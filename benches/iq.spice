@@ -24,6 +24,7 @@ xmon vout 0 pg trim0 trim1 trim2 trim3 monitor
 cpg pg 0 20f
 
 .ic v(pg)={vsupply} v(xmon.xpg.above)={vsupply} v(xmon.xpg.ref_drain)={vsupply}
+.ic v(xmon.xpg.stretch)={vsupply} v(xmon.xpg.settle)={vsupply} v(xmon.xpg.delay)={vsupply}
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12 klu
 .save v(vout) v(pg) i(vsup)

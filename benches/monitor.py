@@ -1,12 +1,16 @@
-"""Monitor benches: trips, trim range, PG over the range, quiescent current and brown-out."""
+"""Monitor benches: trips, trim range, PG over the range, quiescent current, brown-out and fast falls."""
 
 import numpy as np
 
 from bukwell import measure, spice, trim
 from bukwell.measure import MeasureError
-from common import RAMP_RATE, corner_trips, figure, production_code, ramp, trim_params, trips
+from common import (HOLD_CYCLES, PERIOD, RAMP_RATE, corner_trips, emf, figure, production_code, ramp, trim_params,
+                    trips)
 
 SAG_LEVELS = (0.3, 0.5, 0.7, 0.92, 0.97)
+FALL_RATES = (1, 5, 20, 50)  # mV/us
+FALL_CYCLES = 40000  # a cap: without RF the run stops once VOUT is at 0.70 V, about 30,000 cycles at tt
+REARM_CYCLES = 150000  # a cap: the run stops once PG rises after the RF returns
 
 
 def pg_trim(setting):
@@ -119,3 +123,64 @@ def pg_sag(setting):
         highs.append(high)
     figure("low_max_frac", max(lows))
     figure("high_min_frac", min(highs))
+
+
+def harvested_sag(setting, tag, restore, cycles):
+    """A held -14 dBm harvester loses its RF and falls through both trips toward 0.85 V.
+
+    With restore, -14 dBm returns once VOUT is at 0.85 V and the run goes on until PG rises again.
+    """
+    untrimmed, code = production_code(setting)
+    rise, fall = corner_trips(setting, code, untrimmed)
+    figure("rise_v", rise)
+    figure("fall_v", fall)
+    params = dict(trim_params(code), emf=emf(-14), vhold=rise + 0.1, rload="1meg", vrestore=0.85,
+                  restore=int(restore), hold_cycles=HOLD_CYCLES, stop_cycles=HOLD_CYCLES + cycles)
+    data, _ = spice.run(setting, "pg_fall", tag, params, outputs=["fall.txt"])
+    wave = data["fall.txt"]
+    t, vout, pg, ready = wave["time"], wave["v(vout)"], wave["v(pg)"], wave["v(xdut.xmon.xpg.ready)"]
+    release = HOLD_CYCLES * PERIOD
+    before = t <= release
+    if measure.pg_fraction(vout[before][-1:], pg[before][-1:])[0] < 0.9:
+        raise MeasureError("PG is not high at the release")
+    fallen, v_fallen = measure.pg_fall(t, vout, pg, release)
+    figure("vout_pg_fall_v", v_fallen)
+    figure("fall_margin_mv", 1e3 * (v_fallen - fall))
+    figure("cycles_run", (t[-1] - release) / PERIOD)
+    return t, vout, pg, ready, wave["v(rfon)"], fallen, rise
+
+
+def pg_fall(setting):
+    t, vout, pg, ready, _, fallen, _ = harvested_sag(setting, "pg_fall", False, FALL_CYCLES)
+    # the brown-out re-arms ready; VOUT where it falls tells how far below its trip the detector fired
+    armed = measure.pg_fraction(vout, ready)
+    since = t >= fallen
+    figure("vout_rearm_v", float(np.interp(measure.crossing(t[since], armed[since], 0.5, "fall"), t, vout)))
+
+
+def pg_rearm(setting):
+    t, vout, pg, ready, rfon, fallen, rise = harvested_sag(setting, "pg_rearm", True, REARM_CYCLES)
+    figure("vout_min_v", float(np.min(vout[t >= fallen])))
+    returned = measure.crossing(t, rfon, 0.5, "rise")
+    low, end, last = measure.rearm(t, vout, pg, ready, fallen, returned, rise)
+    figure("rearm_low_max_frac", low)
+    figure("rearm_us", 1e6 * (end - returned))
+    figure("pg_end_frac", last)
+
+
+def pg_fall_rate(setting):
+    """PG against the rate of a falling, and of a rising, storage ramp; a make target, not a CI bench."""
+    untrimmed, code = production_code(setting)
+    rise, fall = corner_trips(setting, code, untrimmed)
+    figure("rise_v", rise)
+    figure("fall_v", fall)
+    for rate in FALL_RATES:
+        for edge, start, stop, trip in (("fall", rise + 0.1, fall - 0.12, fall), ("rise", fall - 0.05, rise + 0.1, rise)):
+            params = dict(trim_params(code), v0=start, v1=stop, rate=rate * 1e3, pg0=int(edge == "fall"))
+            data, _ = spice.run(setting, "pg_fall_rate", f"{edge}_{rate}", params, outputs=["ramp.txt"])
+            wave = data["ramp.txt"]
+            t, vout, pg = wave["time"], wave["v(vout)"], wave["v(pg)"]
+            crossed = measure.crossing(t, vout, trip, edge)
+            when = measure.crossing(t, pg - 0.5 * vout, 0.0, edge)
+            figure(f"{edge}_{rate}_delay_us", 1e6 * (when - crossed))
+            figure(f"{edge}_{rate}_vout_v", float(np.interp(when, t, vout)))

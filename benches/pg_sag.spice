@@ -29,6 +29,8 @@ cpg pg 0 20f
 * PRESETS
 * The state that a rising VOUT leaves above the trip: comparator and PG high.
 .ic v(pg)={vhigh} v(xmon.xpg.above)={vhigh} v(xmon.xpg.ref_drain)={vhigh}
+* The ready chain starts settled, so that a failed operating point cannot leave it halfway.
+.ic v(xmon.xpg.stretch)={vhigh} v(xmon.xpg.settle)={vhigh} v(xmon.xpg.delay)={vhigh}
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12 klu

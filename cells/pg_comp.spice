@@ -88,6 +88,12 @@ XTAIL3 tail icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=
 XSINKP pgate icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, feeds the PMOS diode
 XPDIODE pgate pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror unit; lvt for 0.9 V headroom
 
+* TAP LEAD
+* The string and the trim tree put the tap about 40 mV behind VOUT on a 20 mV/us fall. XCLEAD feeds
+* VOUT onto the tap so that, with the gate and tree capacitance below it, the tap follows a fast edge
+* at about its divider ratio.
+XCLEAD selected vout sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ 120 fF against about 100 fF on selected; more leads the tap at tt and ss_cold
+
 * COMPARATOR
 * Each drain has a diode pair and a cross pair of five units to two, so the latch flips when one
 * side carries 2.5 times the other. The input pair is in weak inversion, so the trips sit
@@ -108,7 +114,7 @@ XXREF1 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0
 XXREF2 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
 XXREF3 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
 XXREF4 ref_drain tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross unit
-* Hold the comparator below the threshold until the ready delay fires.
+* Hold the comparator below the threshold until ready asserts.
 XHOLD tap_drain ready vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outruns the 15 nA tail
 
 * GAIN STAGE
@@ -119,15 +125,69 @@ XGAINP3 above tap_drain vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12
 XGAINN above icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA pull-down
 XCLEAR above waiting gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds above low before the bias starts
 
-* READY DELAY
-* A copy of the bias current charges XCDELAY to the trip of DETN, about 320 us at tt, and VREF
-* settles from the same current. Either hold or unbiased empties XCDELAY again.
-XCHARGE delay pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror unit, 3.75 nA into XCDELAY
-XCDELAY delay gnd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: 3.75 nA reaches the detector in about 315 us, well after VREF settles
-XRESET delay unbiased gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges 3.2 pF in a few us
-XREARM delay hold gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 3.2 pF within the stretch once VOUT is back
+* VREF FAST START
+* A buffer drives VREF onto its unfiltered copy while boosting is high. The reference side has three
+* units against one on the copy and the boost mirror four, so it sources up to 120 nA far below the
+* copy and settles about 10 mV above it. The copy-side current, against sinks of three units and of
+* one, tells whether VREF is more than about 21 mV below the copy (behind) or 30 mV above it (level low).
+XFSC fs_diode vcopy fs_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
+XFSR0 fs_boost vref fs_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit, matches FSC
+XFSR1 fs_boost vref fs_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit
+XFSR2 fs_boost vref fs_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit
+XFSTAIL0 fs_source icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four mirror units, 15 nA
+XFSTAIL1 fs_source icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four mirror units, 30 nA tail in all
+XFSEN fs_tail boosting fs_source gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so its leakage moves VREF by well under 1 mV
+XFSD fs_diode fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror unit
+XFSB0 fs_boost fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost unit
+XFSB1 fs_boost fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost unit
+XFSB2 fs_boost fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost unit
+XFSB3 fs_boost fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost unit, four against three
+XFSPASS fs_boost boosting vref gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt passes 120 nA at 0.3 V of VGS; off, it blocks the mirror's 0.7 nA leakage at ff_hot
+XFSOFF fs_diode boosting vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic; shuts the boost mirror
+XFSSENSE behind fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the copy-side current
+XFSSINK0 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XFSSINK1 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XFSSINK2 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, three of the eight in the tail
+XFSSENSEL level fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the copy-side current
+XFSSINKL level icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, one of the eight in the tail
+
+* READY TIMER
+* settle charges while VREF agrees with its copy and is emptied while VREF is behind, the bias is off
+* or the brown-out stretch runs. Once settle passes KILLN, boosting falls: the buffer stops, which also
+* keeps behind low, and KEEP latches settle high. Then XCREADY charges, so that counting falls once
+* VREF has relaxed to its own level for about 25 us.
+XCHSETTLE settle_feed pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA
+XAHEAD settle_feed level settle gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic; passes the charge unless VREF is ahead
+XKEEP settle_feed boosting settle vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic; passes the charge once the buffer has stopped
+XCSETTLE settle gnd sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF: the buffer runs about 15 us, until the copy has settled after a bias restart
+XBEHIND settle behind gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outruns the 1.9 nA charge
+XRSETTLE settle unbiased gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 32 fF within a microsecond
+XHSETTLE settle hold gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 32 fF while hold is high
+XKILLP boosting pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA detector load
+XKILLN boosting settle gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, trips near 0.3 V on settle
+XCHARGE delay pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS mirror unit, 3.75 nA into XCREADY
+XCREADY delay gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, about 25 us to the detector at tt
+XRESTART delay boosting gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds delay empty while the buffer runs
+XRESET delay unbiased gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 0.2 pF within a microsecond
+XREARM delay hold gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 0.2 pF while hold is high
 XDETP counting pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA detector load
-XDETN counting delay gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near 0.42 V on delay
+XDETN counting delay gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, trips near 0.44 V on delay
+
+* FAST FALL
+* A small pair copies the comparator's input. While the comparator reads above and the tap falls below
+* VREF, its reference side grows the comparator tail through XTAILF, so the latch flips in microseconds.
+* The pair stays biased, and above switches only its mirror, so that its source does not kick the tap.
+XFFTAP vout selected ff_tail gnd sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice FFREF, so the extra tail grows only once the tap is about 25 mV below VREF
+XFFREF ff_ref vref ff_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion
+XFFTAIL ff_tail icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA
+XFFP ff_ref ff_ref vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small for a fast mirror, long against DIBL at ff_hot
+XFFM ff_mirror ff_ref vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1:1; at l=1 its DIBL leakage, 38 times over, added 100 nA at ff_hot
+XFFEN ff_mirror above ff_gate gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic; idle once the latch has flipped
+XFFN ff_gate ff_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode, so XTAILF carries many times the pair current
+XTAILF0 tail ff_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 30 times XFFN
+XTAILF1 tail ff_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 30 times XFFN
+XTAILF2 tail ff_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 30 times XFFN; the third meets the 50 mV row at ff_hot
+XGAINF above ff_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the extra tail, pulls above down once the latch flips
 
 * BIAS LOSS
 * unbiased goes high while the bias is off: XCUNB lifts it on a fast rise, LEAK on a slow collapse.
@@ -136,30 +196,33 @@ XLEAK unbiased vout vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.2
 XCUNB unbiased vout sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts unbiased on a fast rise before SINKU has current
 
 * BROWN-OUT COMPARATOR
-* VREF against sub-tap t0 asserts low below about 0.95 V at tt. VREF is still regulated there, and
+* The unfiltered copy of VREF against sub-tap t0 asserts low below about 0.95 V at tt. VREF is still regulated there, and
 * the code-0 rising trip lies about 40 mV higher because it carries half the hysteresis.
 XBOTAP bo_tap t0 bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
 XBOREF bo_ref vcopy bo_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
-XBOTAIL bo_tail icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA tail
+XBOTAIL bo_tail icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four mirror units, 15 nA, so bo_ref slews in microseconds on a harvested sag
 XBOLTAP bo_tap bo_tap vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror; lvt for headroom at 0.9 V
 XBOLREF bo_ref bo_tap vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror; lvt for headroom at 0.9 V
 XBOUTP0 low bo_ref vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units outrun BOUTN at balance
 XBOUTP1 low bo_ref vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit
-XBOUTN low icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3.75 nA pull-down
+XBOUTN low icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four mirror units, 15 nA pull-down, in step with the tail
 
 * STRETCH
-* low empties XCSTRETCH, and hold then stays high for about 30 us after VOUT returns, so that XREARM
-* empties XCDELAY with full gate drive even after a sag too deep for low to do it.
+* low empties XCSTRETCH, and hold then stays high for about 10 us after VOUT returns, so that the ready
+* timer restarts with full gate drive even after a sag too deep for low to do it.
 XCHSTRETCH stretch pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA
-XCSTRETCH stretch gnd sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF, small enough for low to empty at 0.4 V
+XCSTRETCH stretch gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about 10 us of hold after VOUT returns
 XRSTRETCH stretch low gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt to work in a sag to 0.4 V
 XHOLDP hold pgate vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a PMOS unit, 1.9 nA detector load
 XHOLDN hold stretch gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips near 0.42 V on stretch
 
 * LOGIC
-* ready = NOR(counting, unbiased); long devices limit the crowbar current while counting ramps.
+* ready = NOR(counting, unbiased, low); long devices limit the crowbar current while counting ramps.
+* low drops ready at once on a brown-out, before the stretch and the timer have answered.
 XREADYP1 ready_stack counting vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, long L limits crowbar
-XREADYP2 ready unbiased ready_stack vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, long L limits crowbar
+XREADYP2 ready_low unbiased ready_stack vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, long L limits crowbar
+XREADYP3 ready low ready_low vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, long L limits crowbar
+XREADYN3 ready low gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, long L limits crowbar
 XREADYN1 ready counting gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, long L limits crowbar
 XREADYN2 ready unbiased gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, long L limits crowbar
 XWAITP waiting ready vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic

@@ -755,19 +755,19 @@ The rising threshold is trimmed once in production, at 27 C:
 .. code-block:: text
 
    $ model/trim_code.py 1.2154
-   code 7  TRIM[3:0] 0111  trimmed rise 1.1880 V at 27 C
+   code 7  TRIM[3:0] 0111  trimmed rise 1.1888 V at 27 C
 
 The command needs only Python 3.11 or later and runs from any folder. The threshold is given in volts or
 with its unit (``1.2154``, ``1.2154V``, ``1215.4mV`` and ``1215.4 mV`` are the same part). Every
 input-referred error scales with the tap fraction, so the trimmed rise of code c is the untrimmed rise times
-(0.995 + 0.02733 c) / 1.21364. The command picks the code whose predicted rise lies nearest 1.200 V,
-the lower code on a tie. An untrimmed threshold from 1.0021 V to 1.5124 V gets a code within 1.16 V to
+T(c) / 1.21364, where T(c) is the nominal rise of code c in ``model/bukwell/trim.py``. The command picks the code whose predicted rise lies nearest 1.200 V,
+the lower code on a tie. An untrimmed threshold from 1.0012 V to 1.5024 V gets a code within 1.16 V to
 1.24 V. A part outside that range is refused with a message on stderr, no code and exit status 1:
 
 .. code-block:: text
 
    $ model/trim_code.py 1.6
-   trim_code: untrimmed threshold 1.6 V is out of the trim range, the best code gives 1.31176 V, outside 1.16 to 1.24 V
+   trim_code: untrimmed threshold 1.6 V is out of the trim range, the best code gives 1.32051 V, outside 1.16 to 1.24 V
 
 The pg_trim bench applies the same rule to every mismatch sample, and the trimmed rows of the electrical
 characteristics come from it.

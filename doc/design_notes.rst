@@ -334,6 +334,121 @@ The rows carry no mismatch samples. A ``signoff sim`` of pg_sag with six samples
 configuration that adds samples to the two rows, met both at every corner: the highest PG/VOUT held
 below the trip was 0.037 (ss_cold) and the lowest after the ramp 0.9995 (tt), schematic.
 
+Ready on a settled reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 3.2 pF ready delay (320 us at tt, 504 us at ss_cold) is replaced. A buffer drives VREF onto its
+unfiltered copy (vcopy) while the signal boosting is high. Its input pair has three reference units
+against one copy unit and its boost mirror four units, so it sources up to 120 nA while VREF is far
+below the copy and settles about 10 mV above it. The copy-side current is compared with three and with
+one mirror unit, which tells whether VREF is more than about 21 mV below the copy (behind) or 30 mV above
+it. A small timer capacitor (settle, 60 fF) charges while VREF agrees and is emptied while VREF is behind,
+the bias is off or the brown-out stretch runs. Once it trips, boosting falls and the buffer stops, which
+also holds behind low, so the state latches. A second timer (0.2 pF) then lets VREF relax to its own
+level before ready asserts. The agreement is tested while the buffer forces VREF onto the copy, so the
+string and mirror mismatch between VREF and the copy (14 mV sigma, see below) cannot stop ready from
+firing; it only sets how far VREF moves after the buffer stops.
+
+Failures met on the way:
+
+- **Copy overshoot.** On a 10 us supply ramp the bias start-up drives vcopy to 1.2 V for about 20 us, and
+  the buffer follows. The first detector looked only for VREF behind the copy, so it would have ended the
+  buffer with VREF 0.3 V high. The second sink (VREF ahead) now stops the settle charge.
+- **Leakage into VREF.** At ff_hot the four idle boost units leak 0.18 nA each, which held VREF 8.2 mV above
+  the copy. An lvt NMOS switch (XFSPASS, gate boosting) now sits between the mirror and VREF.
+- **Sink without boost.** When boosting fell, the boost mirror stopped before the tail switch, and the
+  reference side pulled 30 nA out of VREF for a microsecond (VREF fell 15 mV at ss_cold). The reference
+  devices now drain into the switched node as well.
+- **Buffer ended on a moving copy.** After a sag to 0.3 V at ff_hot the buffer stopped about 5 us after
+  agreement while vcopy was still rising from the bias restart; ready came with VREF 8 mV low, and PG
+  rose 10 mV below the rising trip (pg_sag, sag_pg_low 1.01). settle was raised from 18 to 60 fF, so the
+  buffer runs about 15 us.
+- **Operating point.** At ss_cold the operating point of pg_sag failed and left the stretch node at
+  0.44 V, so ready restarted from t = 0 and PG was low when the sag began. The monitor decks now preset
+  stretch, settle and delay with the comparator.
+
+Mismatch of VREF against its copy (operating point, 60 fixed seeds, scratch deck of bias and vref) is
+14 mV sigma at every corner, from 6.8 % sigma between the w = 2, l = 8 um mirror legs XMP3 and XMP6 and
+5 mV from the two diodes. A 2 x 2 series-parallel stack for each leg would bring it to 8 mV; bias and vref
+are unchanged, because the buffer makes ready independent of this offset.
+
+Ready after a dead-start-like supply ramp (0 to 1.3 V in 30 us, schematic, nominal) asserts about
+55 us after the bias starts at tt, 90 us at ss_cold and 40 us at ff_hot, with VREF within 10 mV of its
+settled value. After a sag in pg_sag it runs again in 38 to 51 us (tt), 75 to 92 us (ss_cold) and 10 to
+30 us (ff_hot).
+
+Fast fall
+~~~~~~~~~
+
+A harvested sag (the RF leaves a -14 dBm harvester into 1 MOhm with cstore alone) falls about 20 mV/us
+through the falling trip. Two delays made PG 11 us late. The tap lags VOUT by about 40 mV at the tap on
+such an edge (about 24 mV in the string and the rest in the trim tree, whose transmission gates conduct
+weakly at 1.1 V), and the 15 nA latch needs several microseconds to flip once the tap has crossed.
+
+- **Tap lead.** XCLEAD (120 fF, VOUT to selected) makes the tap follow a fast edge at about its divider
+  ratio. At 150 fF the tap led VOUT by 2 us at tt and ss_cold; 120 fF is the compromise with ff_hot, where
+  the trim tree conducts well and the string lag remains.
+- **Extra tail.** A small pair copies the comparator's input. While the comparator reads above and the
+  tap falls below VREF, its reference side, mirrored about 90 times, adds up to about 200 nA to the
+  comparator tail (XTAILF0 to XTAILF2), and XGAINF speeds the gain stage. In the PG-low state and on the
+  rising side it is off, so a dead start does not pay for it.
+
+Attempts, block bench at 20 mV/us (VOUT at PG fall below the trimmed falling trip, scratch):
+
+1. Extra tail of about 40 nA, no lead: 170 mV (tt), 210 mV (ss_cold), 98 mV (ff_hot). The comparator
+   flipped about 6 mV past its static trip, so the tap lag dominated.
+2. Lead of 70 to 150 fF, tail 100 nA: 96 to 20 mV (tt), 104 to 28 mV (ss_cold), 82 to 46 mV (ff_hot);
+   the comparator alone took 2.5 to 3.7 us.
+3. Tail up to 200 nA with the aux pair offset by 25 mV, lead 120 fF (present design): 6 mV, 8 mV and
+   36 mV; a third extra-tail device then met the row on the harvester at ff_hot.
+
+Two side effects were found and mended. Switching the aux pair's tail with above kicked the tap through
+its gate and, since selected is a GOhm node at ss_cold, moved the code-7 trip by 6.7 mV for milliseconds
+(trim_step 34.9 mV at ss_cold); the pair now stays biased and only its mirror is switched. At l = 1 um
+the aux mirror's DIBL leakage, 38 times over, added 100 nA at ff_hot; it is l = 4 um.
+
+Figures of pg_fall (harvester, extracted core, 30,000 cycles after a 3,000-cycle hold, about 110 s of
+CPU a corner) and pg_fall_rate (monitor on a supply through 100 Ohm, ``signoff sim
+benches/pg_fall_rate.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pg_fall: VOUT at PG fall less the falling trip (mV)
+     - -18.2
+     - -22.9
+     - -49.4
+   * - pg_fall: VOUT when ready falls on the brown-out (V)
+     - 0.843
+     - 0.871
+     - 0.819
+   * - pg_fall_rate: PG delay at 1, 5, 20, 50 mV/us (us)
+     - 1.17, 0.56, 0.64, 1.49
+     - -4.40, -1.17, 1.10, 2.50
+     - 4.85, 3.62, 1.90, 1.52
+   * - pg_fall_rate: PG delay on a rise at 1, 5, 20, 50 mV/us (us)
+     - 14.7, 7.7, 4.5, 3.8
+     - 14.1, 8.8, 6.0, 5.4
+     - 12.0, 8.0, 4.7, 3.5
+
+A negative delay at ss_cold is the lead: at slow rates the tree barely conducts there and the tap follows
+the capacitive ratio, so PG falls a few millivolts early. PG never rises early on a fast rise.
+
+The brown-out comparator now compares t0 with vcopy and runs four times its former current (15 nA tail
+and pull-down), and low enters the ready NOR directly. On a V-shaped supply sag at 20 mV/us down and
+25 mV/us up it fires at every corner for a sag to 0.85 V, and at ss_cold for 0.90 V, but not at tt or
+ff_hot for 0.90 V, where t0 lags VOUT by about 25 mV in the string.
+
+The recovery after the sag (pg_rearm, ``benches/pg_rearm.toml``, outside CI) needs -14 dBm to lift cstore
+from 0.85 V past the rising trip. In an earlier run of the same deck at tt (before the brown-out comparator
+was strengthened) VOUT bottomed at 0.829 V, ready fell at the bottom and stayed low, and PG stayed below
+1e-3 of VOUT up to the 63,000-cycle cap at VOUT 1.139 V, climbing about 6 mV/us; that run took 1,210 s of
+CPU. A complete run needs about 90,000 cycles at tt and several times that at ss_cold.
+
 Limiter
 -------
 

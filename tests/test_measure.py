@@ -576,3 +576,78 @@ def test_settled_clamp_garbled():
         measure.settled_clamp([1.7, 1.7], [0.7], [0.7], 0.4)
     with pytest.raises(MeasureError):
         measure.settled_clamp([1.7], [0.7], [0.7], 1.4)
+
+
+# HARVESTED SAG
+
+RELEASE, RETURN = 10e-6, 40e-6
+
+
+def harvested_sag(ready_back=70e-6):
+    """VOUT falls from 1.3 V to 0.85 V, then climbs through a 1.2 V trip at 60 us; PG follows the trips."""
+    t = np.linspace(0, 100e-6, 10001)
+    vout = np.interp(t, [0, RELEASE, RETURN, 60e-6, 100e-6], [1.3, 1.3, 0.85, 1.2, 1.4])
+    pg = np.where((t < 20e-6) | (t > max(ready_back, 60e-6) + 2e-6), vout, 0.0)
+    ready = np.where((t > 32e-6) & (t < ready_back), 0.0, vout)
+    return t, vout, pg, ready
+
+
+def test_pg_fall_known_answer():
+    t, vout, pg, _ = harvested_sag()
+    when, level = measure.pg_fall(t, vout, pg, RELEASE)
+    assert when == pytest.approx(20e-6, abs=0.02e-6)
+    assert level == pytest.approx(1.3 - 0.45 * 10 / 30, abs=1e-3)
+
+
+def test_pg_fall_only_after_start():
+    t, vout, pg, _ = harvested_sag()
+    pg[(t > 2e-6) & (t < 3e-6)] = 0.0  # a glitch before the release is not the fall
+    assert measure.pg_fall(t, vout, pg, RELEASE)[0] == pytest.approx(20e-6, abs=0.02e-6)
+    with pytest.raises(MeasureError):
+        measure.pg_fall(t, vout, vout.copy(), RELEASE)
+
+
+def test_rearm_known_answer():
+    t, vout, pg, ready = harvested_sag()
+    fallen = measure.pg_fall(t, vout, pg, RELEASE)[0]
+    low, end, last = measure.rearm(t, vout, pg, ready, fallen, RETURN, 1.2)
+    assert low == pytest.approx(0.0)
+    assert end == pytest.approx(70e-6, abs=0.02e-6)
+    assert last == pytest.approx(1.0)
+
+
+def test_rearm_ends_at_the_later_event():
+    # ready back before VOUT passes the trip: the hold ends at the trip
+    t, vout, pg, ready = harvested_sag(ready_back=50e-6)
+    fallen = measure.pg_fall(t, vout, pg, RELEASE)[0]
+    assert measure.rearm(t, vout, pg, ready, fallen, RETURN, 1.2)[1] == pytest.approx(60e-6, abs=0.02e-6)
+
+
+@pytest.mark.parametrize("glitch", [25e-6, 65e-6])
+def test_rearm_sees_pg_anywhere_in_the_hold(glitch):
+    t, vout, pg, ready = harvested_sag()
+    fallen = measure.pg_fall(t, vout, pg, RELEASE)[0]
+    pg[at(t, glitch)] = 0.5 * vout[at(t, glitch)]
+    assert measure.rearm(t, vout, pg, ready, fallen, RETURN, 1.2)[0] == pytest.approx(0.5)
+
+
+def test_rearm_ignores_pg_after_the_hold():
+    t, vout, pg, ready = harvested_sag()
+    fallen = measure.pg_fall(t, vout, pg, RELEASE)[0]
+    pg[at(t, 75e-6)] = 0.5 * vout[at(t, 75e-6)]
+    assert measure.rearm(t, vout, pg, ready, fallen, RETURN, 1.2)[0] == pytest.approx(0.0)
+
+
+def test_rearm_needs_the_re_arm_and_the_return():
+    t, vout, pg, ready = harvested_sag()
+    fallen = measure.pg_fall(t, vout, pg, RELEASE)[0]
+    with pytest.raises(MeasureError, match="ready never fell"):
+        measure.rearm(t, vout, pg, vout.copy(), fallen, RETURN, 1.2)
+    with pytest.raises(MeasureError):
+        measure.rearm(t, vout, pg, np.where(t > 32e-6, 0.0, vout), fallen, RETURN, 1.2)
+    with pytest.raises(MeasureError):
+        measure.rearm(t, vout, pg, ready, fallen, RETURN, 1.5)
+    with pytest.raises(MeasureError):
+        measure.rearm(t, vout, pg, ready, RETURN, fallen, 1.2)
+    with pytest.raises(MeasureError):
+        measure.rearm(t, vout, pg[:-1], ready, fallen, RETURN, 1.2)

@@ -415,3 +415,43 @@ def settled_clamp(vout, vref, vcopy, tap_fraction, share=0.01, band=0.05):
         raise MeasureError(f"not settled: VREF {100 * off:.2f} % from its copy, VOUT {vout[-1]:.4f} V against "
                            f"the clamp {clamp:.4f} V")
     return off, float(vout[-1] - clamp)
+
+
+# HARVESTED SAG
+
+def pg_fall(t, vout, pg, start):
+    """Time and VOUT at which PG first falls through half of VOUT after `start`."""
+    t, (vout, pg) = _checked(t, vout, pg)
+    after = t >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"no waveform after {start:.4g} s")
+    when = crossing(t[after], pg[after] - 0.5 * vout[after], 0.0, "fall")
+    return when, float(np.interp(when, t, vout))
+
+
+def rearm(t, vout, pg, ready, fallen, returned, rise):
+    """PG after a brown-out whose supply returns at `returned`.
+
+    The hold starts once PG/VOUT is below 0.1 after `fallen` and lasts until VOUT has passed `rise` after
+    `returned` and ready, having fallen, has risen again. Returns the highest PG/VOUT over the hold, the
+    time the hold ends and PG/VOUT at the end of the waveform.
+    """
+    t, (vout, pg, ready) = _checked(t, vout, pg, ready)
+    if not t[0] <= fallen < returned < t[-1]:
+        raise MeasureError("brown-out times out of order or outside the waveform")
+    fraction = pg_fraction(vout, pg)
+    armed = pg_fraction(vout, ready)
+    low = np.nonzero((t >= fallen) & (fraction < 0.1))[0]
+    if not len(low):
+        raise MeasureError(f"PG never fell below 0.1 of VOUT after {fallen:.4g} s")
+    start = t[low[0]]
+    dropped = np.nonzero((t >= start) & (armed < 0.5))[0]
+    if not len(dropped):
+        raise MeasureError("ready never fell: the brown-out did not re-arm it")
+    since = t >= t[dropped[0]]
+    ready_at = crossing(t[since], armed[since], 0.5, "rise")
+    back = t >= returned
+    passed_at = crossing(t[back], vout[back], rise, "rise")
+    end = max(ready_at, passed_at)
+    hold = (t >= start) & (t <= end)
+    return float(np.max(fraction[hold])), end, float(fraction[-1])

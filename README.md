@@ -165,13 +165,13 @@ at 27 C. It needs only Python 3.11 or later (no venv) and runs from any folder.
 
 ```
 $ model/trim_code.py 1.2154
-code 7  TRIM[3:0] 0111  trimmed rise 1.1880 V at 27 C
+code 7  TRIM[3:0] 0111  trimmed rise 1.1888 V at 27 C
 ```
 
 The threshold is one decimal number in volts, optionally followed by the unit V or mV, either joined to
 the number or as a second word (`1.2154`, `1.2154V`, `1215.4mV` and `1215.4 mV` are the same part). No
-other unit or exponent is accepted. Codes 15 and 0 bound the trim range, so a threshold from 1.0021 to
-1.5124 V gets a code whose predicted rise lies within pg_rise_trimmed (1.16 to 1.24 V).
+other unit or exponent is accepted. Codes 15 and 0 bound the trim range, so a threshold from 1.0012 to
+1.5024 V gets a code whose predicted rise lies within pg_rise_trimmed (1.16 to 1.24 V).
 
 Every error prints one line on stderr, nothing on stdout, and exits with status 1. A part outside the trim
 range is refused with no code, and a millivolt reading without its unit is rejected as outside any working
@@ -179,7 +179,7 @@ part:
 
 ```
 $ model/trim_code.py 1.6
-trim_code: untrimmed threshold 1.6 V is out of the trim range, the best code gives 1.31176 V, outside 1.16 to 1.24 V
+trim_code: untrimmed threshold 1.6 V is out of the trim range, the best code gives 1.32051 V, outside 1.16 to 1.24 V
 $ model/trim_code.py 1215.4
 trim_code: untrimmed threshold 1215.4 V is outside any working part
 $ model/trim_code.py abc
