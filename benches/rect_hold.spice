@@ -41,6 +41,8 @@ cpg pg 0 20f
 .ic v(vout)={vhold} v(pg)={pg_high*vhold}
 .ic v(xdut.xmon.xpg.above)={pg_high*vhold} v(xdut.xmon.xpg.tap_drain)={vhold-0.4*pg_high}
 .ic v(xdut.xmon.xpg.ref_drain)={vhold-0.4*(1-pg_high)}
+* The tag has been running, so the ready chain starts settled whatever PG's state.
+.ic v(xdut.xmon.xpg.stretch)={vhold} v(xdut.xmon.xpg.settle)={vhold} v(xdut.xmon.xpg.delay)={vhold}
 .ic v(xdut.xrect.n1)={vhold*0.178} v(xdut.xrect.n2)={vhold*0.296} v(xdut.xrect.n3)={vhold*0.477}
 .ic v(xdut.xrect.n4)={vhold*0.636} v(xdut.xrect.n5)={vhold*0.752} v(xdut.xrect.n6)={vhold*0.9}
 .ic v(xdut.xrect.n7)={vhold*1.013} v(xdut.xrect.n8)={vhold*1.105} v(xdut.xrect.n9)={vhold*1.184}

@@ -35,6 +35,7 @@ cpg pg 0 20f
 .ic v(vout)={vstart} v(pg)={pg_high*vstart}
 .ic v(xdut.xmon.xpg.above)={pg_high*vstart} v(xdut.xmon.xpg.tap_drain)={max(vstart-0.4*pg_high, 0)}
 .ic v(xdut.xmon.xpg.ref_drain)={max(vstart-0.4*(1-pg_high), 0)}
+.ic v(xdut.xmon.xpg.stretch)={vstart} v(xdut.xmon.xpg.settle)={vstart} v(xdut.xmon.xpg.delay)={vstart}
 .ic v(xdut.xrect.n1)={vstart*0.178} v(xdut.xrect.n2)={vstart*0.296} v(xdut.xrect.n3)={vstart*0.477}
 .ic v(xdut.xrect.n4)={vstart*0.636} v(xdut.xrect.n5)={vstart*0.752} v(xdut.xrect.n6)={vstart*0.9}
 .ic v(xdut.xrect.n7)={vstart*1.013} v(xdut.xrect.n8)={vstart*1.105} v(xdut.xrect.n9)={vstart*1.184}
