@@ -26,6 +26,8 @@ cpg pg 0 20f
 * PRESETS
 * The ramp starts below the trip, so the comparator starts in its low state.
 .ic v(pg)=0 v(xmon.xpg.above)=0 v(xmon.xpg.tap_drain)={v0}
+* The part has been running, so its ready chain starts settled.
+.ic v(xmon.xpg.stretch)={v0} v(xmon.xpg.settle)={v0} v(xmon.xpg.delay)={v0}
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12 klu
