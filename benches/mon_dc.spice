@@ -24,7 +24,7 @@ cpg pg 0 20f
 dc vsup 1.95 0 -0.01
 set wr_singlescale
 set wr_vecnames
-wrdata mon.txt i(vsup) v(pg)
+wrdata mon.txt i(vsup) v(pg) v(xmon.vref)
 
 * STORAGE CAPACITANCE
 * At the RF frequency, from the monitor's admittance at VOUT.

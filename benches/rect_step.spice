@@ -12,7 +12,7 @@ Harvester under an RF power step behind the L-match
 .include lmatch.spice
 
 .param period={1/915e6}
-.param a0=0.126 a1=1.0 vstart=1.25 pg_high=1 dead=0 stop_cycles=2000 tap_lim=0.41176
+.param a0=0.126 a1=1.0 vstart=1.25 pg_high=1 dead=0 stop_cycles=2000 tap_lim=0.41176 vref_settled=0.7
 .param b0=0 b1=0 b2=0 b3=1
 
 * RF SOURCE
@@ -49,16 +49,16 @@ bdrop drop 0 v=v(pk)-v(vout)
 .ic v(pk)={vstart}
 
 * SETTLED CLAMP
-* settled is 1 once VREF is within 1 % of its unfiltered copy and VOUT within 50 mV of the clamp
-* that VREF sets through TAP_LIM.
-bsettled settled 0 v=(abs(v(xdut.xmon.vref)-v(xdut.xmon.vcopy)) < 0.01*v(xdut.xmon.vcopy))
+* settled is 1 once VREF is within 1 % of its settled value, from the monitor at DC, and VOUT within
+* 50 mV of the clamp that VREF sets through TAP_LIM.
+bsettled settled 0 v=(abs(v(xdut.xmon.vref)-{vref_settled}) < 0.01*{vref_settled})
 + * (abs(v(vout)-v(xdut.xmon.vref)/{tap_lim}) < 0.05)
 rsettled settled 0 1meg
 
 * ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
 .option rshunt=1e12 klu
 * The eight shunt fingers share gate and drain, so one finger carries an eighth of the shunt current.
-.save v(vout) v(pg) v(drop) v(settled) v(xdut.xmon.vref) v(xdut.xmon.vcopy) @m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]
+.save v(vout) v(pg) v(drop) v(settled) v(xdut.xmon.vref) @m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]
 .tran {period/20} {stop_cycles*period} 0 {period/20}
 
 .control
@@ -67,6 +67,6 @@ run
 set wr_singlescale
 set wr_vecnames
 let ishunt = 8*@m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]
-wrdata step.txt v(vout) v(pg) ishunt v(xdut.xmon.vref) v(xdut.xmon.vcopy)
+wrdata step.txt v(vout) v(pg) ishunt v(xdut.xmon.vref)
 .endc
 .end

@@ -130,8 +130,8 @@ PEAK_DROP = 0.02  # V below the peak, with the shunt on, that ends a rise case
 TAP_LIM = divider.realised(divider.segments())["tap_lim"]  # VOUT share at TAP_LIM
 
 
-def step_case(setting, code, name):
-    params = STEP_CASES[name]
+def step_case(setting, code, name, **extra):
+    params = dict(STEP_CASES[name], **extra)
     # one of the eight shunt fingers carries an eighth
     finger = "@m.xdut.xmon.xlim.xshunt.xms1.msky130_fd_pr__nfet_01v8[id]"
     after = f"time > {(STEP_AT + 1) * PERIOD:.6e}"
@@ -151,16 +151,25 @@ def step_case(setting, code, name):
     return cycles, wave
 
 
+def settled_vref(setting, code, vout=1.7):
+    """VREF of the monitor held at DC near the clamp."""
+    data, _ = spice.run(setting, "mon_dc", "vref_dc", trim_params(code), outputs=["mon.txt"])
+    wave = data["mon.txt"]
+    return float(np.interp(vout, wave["v-sweep"][::-1], wave["v(xmon.vref)"][::-1]))
+
+
 def dead_peak(setting, code):
     """Peak VOUT of a dead tag at 0 dBm, run until VREF has settled and VOUT sits at the clamp it sets."""
-    cycles, wave = step_case(setting, code, "dead")
+    vref = settled_vref(setting, code)
+    figure("vref_settled_v", vref)
+    cycles, wave = step_case(setting, code, "dead", vref_settled=f"{vref:.6f}")
     vout = wave["v(vout)"]
     peak = int(np.argmax(vout))
     figure("dead_peak_cycle", float(cycles[peak]))
     figure("dead_end_v", float(vout[-1]))
     figure("dead_end_cycle", float(cycles[-1]))
     figure("dead_end_shunt_ua", 1e6 * float(wave["ishunt"][-1]))
-    off, offset = measure.settled_clamp(vout, wave["v(xdut.xmon.vref)"], wave["v(xdut.xmon.vcopy)"], TAP_LIM)
+    off, offset = measure.settled_clamp(vout, wave["v(xdut.xmon.vref)"], vref, TAP_LIM)
     figure("dead_end_vref_off_pct", 100 * off)
     figure("dead_end_clamp_offset_mv", 1e3 * offset)
     return float(vout[peak])

@@ -560,7 +560,7 @@ def test_dead_start_needs_the_trip_and_a_dead_start():
 
 
 def test_settled_clamp_known_answer():
-    off, offset = measure.settled_clamp([1.0, 1.72], [0.5, 0.7], [0.7, 0.705], 0.7 / 1.7)
+    off, offset = measure.settled_clamp([1.0, 1.72], [0.5, 0.7], 0.705, 0.7 / 1.7)
     assert off == pytest.approx(0.005 / 0.705)
     assert offset == pytest.approx(0.02, abs=1e-9)
 
@@ -568,14 +568,16 @@ def test_settled_clamp_known_answer():
 @pytest.mark.parametrize("vout, vref", [(1.72, 0.69), (1.78, 0.7), (1.62, 0.7)])
 def test_settled_clamp_fails_short(vout, vref):
     with pytest.raises(MeasureError):
-        measure.settled_clamp([vout], [vref], [0.705], 0.7 / 1.7)
+        measure.settled_clamp([vout], [vref], 0.705, 0.7 / 1.7)
 
 
 def test_settled_clamp_garbled():
     with pytest.raises(MeasureError):
-        measure.settled_clamp([1.7, 1.7], [0.7], [0.7], 0.4)
+        measure.settled_clamp([1.7, 1.7], [0.7], 0.7, 0.4)
     with pytest.raises(MeasureError):
-        measure.settled_clamp([1.7], [0.7], [0.7], 1.4)
+        measure.settled_clamp([1.7], [0.7], 0.7, 1.4)
+    with pytest.raises(MeasureError):
+        measure.settled_clamp([1.7], [0.7], -0.7, 0.4)
 
 
 # HARVESTED SAG

@@ -401,20 +401,21 @@ def dead_start(t, vout, pg, rise):
     return early, float(t[reached[0]]), pg_at, float(fraction)
 
 
-def settled_clamp(vout, vref, vcopy, tap_fraction, share=0.01, band=0.05):
-    """At the last sample: VREF's distance from its unfiltered copy as a share of the copy, and VOUT's distance
-    from the clamp VREF / tap_fraction; an error unless they lie within share and band."""
-    vout, vref, vcopy = (np.asarray(values, dtype=float) for values in (vout, vref, vcopy))
-    if not (len(vout) == len(vref) == len(vcopy)) or len(vout) == 0:
-        raise MeasureError("VOUT, VREF and its copy must be samples of equal length")
-    if not 0 < tap_fraction < 1 or vcopy[-1] <= 0:
-        raise MeasureError("no clamp from a tap fraction outside (0, 1) or a copy that is not positive")
-    off = float(abs(vref[-1] - vcopy[-1]) / vcopy[-1])
+def settled_clamp(vout, vref, vref_settled, tap_fraction, share=0.01, band=0.05):
+    """At the last sample: VREF's distance from its settled value as a share of it, and VOUT's distance from
+    the clamp VREF / tap_fraction; an error unless they lie within share and band."""
+    vout, vref = (np.asarray(values, dtype=float) for values in (vout, vref))
+    if len(vout) != len(vref) or len(vout) == 0:
+        raise MeasureError("VOUT and VREF must be samples of equal length")
+    if not 0 < tap_fraction < 1 or not vref_settled > 0:
+        raise MeasureError("no clamp from a tap fraction outside (0, 1) or a settled VREF that is not positive")
+    off = float(abs(vref[-1] - vref_settled) / vref_settled)
     clamp = float(vref[-1] / tap_fraction)
     if off > share or abs(vout[-1] - clamp) > band:
-        raise MeasureError(f"not settled: VREF {100 * off:.2f} % from its copy, VOUT {vout[-1]:.4f} V against "
-                           f"the clamp {clamp:.4f} V")
+        raise MeasureError(f"not settled: VREF {100 * off:.2f} % from its settled {vref_settled:.4f} V, VOUT "
+                           f"{vout[-1]:.4f} V against the clamp {clamp:.4f} V")
     return off, float(vout[-1] - clamp)
+
 
 
 # HARVESTED SAG
