@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/run.py
 
-.PHONY: all whole model model-records venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise dead-start plots clean
+.PHONY: all whole model model-records venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise dead-start pg-rearm pg-fall-rate plots clean
 
 # Whole harvester at -14 dBm into 1 MOhm, typical: PG, then the model against the settled output
 all: whole model
@@ -47,16 +47,29 @@ loss: extract
 crossings: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/crossings.py | tee build/crossings.log
 
-# Dead start at -14 dBm into 1 MOhm at every corner, side by side, judged by signoff sim outside CI
+# A bench outside CI at every corner, side by side, judged by signoff sim: $(1) configuration, $(2) bench
+define corners
+@mkdir -p build/$(2)
+@jobs=""; for corner in tt ss_cold ff_hot; do \
+  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(1) $(2) --corner $$corner --out build/$(2)/$$corner \
+    > build/$(2)/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
+done; \
+status=0; for job in $$jobs; do wait $$job || status=1; done; \
+for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep -E "^($(2) |row |failure)" build/$(2)/$$corner.log; done; \
+exit $$status
+endef
+
+# Dead start at -14 dBm into 1 MOhm
 dead-start: gds
-	@mkdir -p build/dead_start
-	@jobs=""; for corner in tt ss_cold ff_hot; do \
-	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/dead_start.toml dead_start --corner $$corner \
-	    --out build/dead_start/$$corner > build/dead_start/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
-	done; \
-	status=0; for job in $$jobs; do wait $$job || status=1; done; \
-	for corner in tt ss_cold ff_hot; do echo "$$corner:"; grep -E "^(dead_start|row|failure)" build/dead_start/$$corner.log; done; \
-	exit $$status
+	$(call corners,benches/dead_start.toml,dead_start)
+
+# Recovery from a harvested sag to 0.85 V
+pg-rearm: gds
+	$(call corners,benches/pg_rearm.toml,pg_rearm)
+
+# PG delay against the sag rate, for the datasheet
+pg-fall-rate: gds
+	$(call corners,benches/pg_fall_rate.toml,pg_fall_rate)
 
 # Limiter peak for 200 uA ramped in over 1 us, at every corner
 limiter-fast-rise: extract
