@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before design work by reviewers who worked concrete cases through it by hand.
 A second reading of the plan and the specification added cases S1 to S5, and the review of the first build
-added T1 to T14. Each finding below names the case
+added T1 to T14, and the review of the whole build U1 to U10 and V1. Each finding below names the case
 that fails, its severity, what we changed and the test or run that now covers it. Figures for these runs are
 in the README's results table and in ``doc/design_notes.rst``.
 
@@ -37,10 +37,9 @@ in the README's results table and in ``doc/design_notes.rst``.
        is about 10 us.
      - high
      - Measure the trimmed trip at the corner first, hold 10 mV below it with PG low, release until PG rises
-       or 8,000 cycles pass.
-     - Bench ``whole`` at every corner prints ``cycles_to_pg``: 5,383 cycles at tt and 3,116 at ff_hot.
-       At ss_cold VOUT settles at 1.133 V, below the 1.200 V trip, because the rectifier is short of
-       current there (open row main).
+       or the cap passes.
+     - Bench ``whole`` at every corner runs until PG rises, capped at 30,000 cycles, and prints
+       ``cycles_to_pg``; rows main_tt and main are met at every corner (README).
    * - R4
      - The PTAT half-hysteresis moves the rising trip by +7.2 mV at 70 C, which breaks the after-trim budget.
      - high
@@ -281,3 +280,65 @@ in the README's results table and in ``doc/design_notes.rst``.
      - One group note for the trim tree with a one-word reason a line; history moved to
        ``doc/design_notes.rst``.
      - Read in ``cells/pg_comp.spice``.
+   * - U1
+     - No run started a dead tag at -14 dBm. A run from dead nodes at tt stalled near 0.91 V from 45 us,
+       because the clamp sat at 2.43 VREF while VREF charged its 2 pF filter from 15 nA, and the shunt took
+       up to 2 uA of the harvested current.
+     - high
+     - VREF gets a fast start: a buffer in pg_comp drives it onto an unfiltered copy (a sixth bias leg into
+       a second string and diode in vref) with up to 120 nA until they agree, so the clamp rises with the
+       copy instead of the filter.
+     - Bench ``dead_start`` (every node at 0 V with uic, -14 dBm into 1 MOhm, cstore alone, until PG rises;
+       rows dead_start_pg and dead_start_early). A run takes longer than the CI budget at every corner, so
+       it runs by ``make dead-start`` from ``benches/dead_start.toml``; results in ``doc/design_notes.rst``,
+       Dead start.
+   * - U2
+     - The dead tag at 0 dBm ended at the first 20 mV dip while the clamp still followed a charging VREF, so
+       dead_peak passed on peaks of 0.90 to 1.20 V.
+     - high
+     - ``rect_step_dead`` now ends only once VREF is within 1 % of its value from the monitor at DC near the
+       clamp and VOUT within 50 mV of the clamp that VREF sets, and fails otherwise.
+     - Row dead_peak on ``rect_step_dead`` at every corner, with ``measure.settled_clamp`` and its tests.
+   * - U3
+     - trim_step was 28.81 mV at ss_cold and trim_span 395.4 mV at ff_hot, unseen because both rows were
+       judged at tt.
+     - medium
+     - The trim table has narrower steps below code 8 and wider above (``model/bukwell/trim.py``). The trip
+       scale follows VREF's process spread (0.677 to 0.726 V), which bounds any 16-code table: with every
+       ss_cold step at 28 mV the ff_hot span is at most 392.9 mV. The span at ff_hot stays listed.
+     - trim_range at every corner in ``signoff/blocks.toml`` (trim_span_drawn, trim_step_drawn).
+   * - U9
+     - With the RF removed from a settled -14 dBm harvester, PG fell 11 us late, 210 mV below the falling
+       trip: the tap lagged VOUT by about 40 mV and the 15 nA comparator took microseconds to flip.
+     - high
+     - A 120 fF lead from VOUT onto the selected tap, and a small pair that grows the comparator tail by up
+       to 200 nA while PG is high and the tap is below VREF. iq_1v5 stays met.
+     - Bench ``pg_fall`` (row pg_fall_margin at every corner); ``pg_fall_rate`` by ``make pg-fall-rate``
+       for the datasheet's PG delay against the sag rate.
+   * - U10
+     - On the same harvested sag the brown-out detector did not fire at 0.90 V, so ready was not re-armed.
+     - medium
+     - The brown-out comparator compares t0 with the unfiltered copy, runs four times its former current,
+       and low enters the ready logic directly. On a free harvested fall it fires 80 to 130 mV below its
+       nominal trip.
+     - ``pg_fall`` prints VOUT when ready falls; the recovery to -14 dBm runs outside CI
+       (``make pg-rearm``, rows pg_fall_rearm and pg_fall_return).
+   * - V1
+     - A ready detector that compares VREF with a sub-tap passes any low VREF, and a true settling test on
+       the 2 pF filter ends 100 to 160 us after the bias starts.
+     - high
+     - ready asserts only after VREF has agreed with its unfiltered copy for about 15 us while the bias runs
+       and the brown-out is not asserted, then after about 25 us more for VREF to relax. The copy settles
+       from the bias within microseconds, so a low VREF never agrees with it.
+     - ``dead_start`` (PG never above 0.1 of VOUT before the trimmed rising trip), ``pg_sag`` and
+       ``pg_range`` at every corner.
+   * - Minor
+     - The README gave two core areas, R3 and the limiter table in the notes were stale, iq at ff_hot read
+       the shunt (7.6 mA above the clamp), the block benches loaded icmp with one nfet_01v8,
+       ``model/trim_code.py`` took ``--help`` as a threshold, pg_comp repeated one size comment on 60
+       lines, and ``benches/run.py`` held every bench family.
+     - low
+     - One area from signoff; iq runs from the corner supply but at most 1.5 V; ``benches/mirror_loads.spice``
+       holds the real input diodes; ``--help`` prints the usage; the trim tree's size is given once; the
+       benches are split into ``rectifier.py``, ``monitor.py``, ``limiter.py`` and ``model_runs.py``.
+     - Unit tests; the CI run named in the README.
