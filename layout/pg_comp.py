@@ -15,13 +15,21 @@ from kit import BUILD, ROOT, label, rect, shapes, via1, via2, via3
 
 # MATCHED GROUPS
 # A name stands for the next unused device whose name is that prefix and a number, or for the device itself;
-# a device named k times is split into k parts of nf/k fingers. "dummy" is a shorted unit of the group's size.
+# a device named k times is split into k parts of nf/k fingers, or of w/k if it has one finger. "dummy" is a
+# shorted unit of the group's size.
 PAIR = [["dummy", "XINTAP", "XINREF", "XINREF", "XINTAP", "XINTAP", "XINREF", "XINREF", "XINTAP", "dummy"]]
 # Diode and cross units are point-symmetric about the array's centre; the fifth cross unit of each side sits
 # in the middle column, one row apart.
 LOAD = [["dummy", "XXREF", "XDTAP", "XXTAP", "XXTAP", "XXREF", "XDREF", "XXTAP", "dummy"],
         ["dummy", "XXTAP", "XDREF", "XXREF", "XXREF", "XXTAP", "XDTAP", "XXREF", "dummy"]]
-MIRRORS = [("icmp", "nmos"), ("pgate", "pmos")]  # gate nets of the interdigitated current-mirror rows
+# The buffer's copy side against its three reference units. Every device is halved, so that one copy unit
+# against three can share a centroid.
+FAST_START = [["dummy", "XFSR0", "XFSC", "XFSR1", "XFSR2", "XFSR2", "XFSR1", "XFSC", "XFSR0", "dummy"]]
+FAST_FALL = [["dummy", "XFFTAP", "XFFREF", "XFFTAP", "dummy"]]  # tap side as two units of the reference size
+BROWN_OUT = [["dummy", "XBOTAP", "XBOREF", "XBOREF", "XBOTAP", "dummy"]]
+# Gate nets, kinds and unit widths (None for any) of the interdigitated current-mirror rows. The four-unit
+# icmp devices get a row of their own, so that each row's dummies have its units' size.
+MIRRORS = [("icmp", "nmos", 1.0), ("icmp", "nmos", 4.0), ("pgate", "pmos", None)]
 TRIM = ["XTRIM", "XTG"]      # name prefixes of the trim group
 SWITCH = re.compile(r"XTG(\d+)_(\d+)[NP]$")
 
@@ -130,9 +138,9 @@ def expand(rows, counts):
         for item in row:
             if item != "dummy":
                 share = counts[item["name"]]
-                if item["nf"] % share:
+                if item["nf"] % share and item["nf"] > 1:
                     sys.exit(f"{item['name']}: nf={item['nf']} does not split into {share} parts")
-                parts.append(dict(item, w=item["w"] / share, nf=item["nf"] // share))
+                parts.append(dict(item, w=item["w"] / share, nf=max(item["nf"] // share, 1)))
             else:
                 parts.append("dummy")
         sample = next((part for part in parts if part != "dummy"), None)
@@ -144,10 +152,10 @@ def expand(rows, counts):
     return result
 
 
-def interdigitate(devices, used, gate, wanted):
-    """Every MOS of this kind with this gate net, spread evenly by drain net, between two dummies."""
+def interdigitate(devices, used, gate, wanted, width):
+    """Every MOS of this kind and width with this gate net, spread evenly by drain net, between two dummies."""
     members = [device for device in devices if device["name"] not in used and kind(device) == wanted
-               and device["nets"][1] == gate]
+               and device["nets"][1] == gate and (width is None or device["w"] == width)]
     if not members:
         return []
     by_drain = {}
@@ -472,23 +480,22 @@ def unfold(devices):
 
 
 def plan(devices):
-    """Rows bottom up: trim tree, input pair, load, mirrors, the rest in netlist order; then capacitors."""
+    """Rows bottom up: trim tree, written groups, mirrors, the rest in netlist order; then capacitors."""
     used = set()
     trim = sorted(unfold(device for device in devices if device["name"].startswith(tuple(TRIM))), key=tree_order)
     used.update(device["name"] for device in trim)
-    pair = units_from_order(devices, used, PAIR)
-    load = units_from_order(devices, used, LOAD)
-    mirrors = [interdigitate(devices, used, gate, wanted) for gate, wanted in MIRRORS]
+    matched = [units_from_order(devices, used, order) for order in (PAIR, LOAD, FAST_START, FAST_FALL, BROWN_OUT)]
+    mirrors = [interdigitate(devices, used, *mirror) for mirror in MIRRORS]
     rest = unfold(device for device in devices if device["name"] not in used)
     caps = [device for device in rest if kind(device) == "cap"]
-    return trim, pair, load, mirrors, rest, caps
+    return trim, matched + mirrors, rest, caps
 
 
 def main():
     ports, devices = parse(sys.argv[1] if len(sys.argv) > 1 else NETLIST)
-    trim, pair, load, mirrors, rest, caps = plan(devices)
+    trim, groups, rest, caps = plan(devices)
     loose = [device for device in trim + rest if kind(device) != "cap"]
-    fixed = [unit for group in [pair, load] + mirrors for row in group for unit in row]
+    fixed = [unit for group in groups for row in group for unit in row]
     cells = generate(loose + fixed + caps)
     # The trim rows share one pitch, so that each switch's NMOS sits under its PMOS.
     pitch = max((outline(cells[cell_name(device)])[1][0] - outline(cells[cell_name(device)])[0][0]
@@ -497,7 +504,7 @@ def main():
     for wanted in ("nmos", "pmos"):
         group = [device for device in trim if kind(device) == wanted]
         rows += [(wanted, row, pitch) for row in wrap(group, ROW_WIDTH, cells, pitch)]
-    for group in [pair, load] + mirrors:
+    for group in groups:
         rows += [(kind(row[0]), row, None) for row in group]
     for wanted in ("nmos", "pmos"):
         for bulk in dict.fromkeys(device["nets"][3] for device in rest if kind(device) == wanted):
