@@ -449,6 +449,56 @@ was strengthened) VOUT bottomed at 0.829 V, ready fell at the bottom and stayed 
 1e-3 of VOUT up to the 63,000-cycle cap at VOUT 1.139 V, climbing about 6 mV/us; that run took 1,210 s of
 CPU. A complete run needs about 90,000 cycles at tt and several times that at ss_cold.
 
+Trim at every corner
+~~~~~~~~~~~~~~~~~~~~
+
+The locked trim rows were judged at tt only. Run at every corner (``signoff sim`` of trim_range on the
+schematic divider, before this change), the uniform table of 27.33 mV steps gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Span (mV)
+     - Largest step (mV)
+     - Steps from code 0 up (mV)
+   * - tt
+     - 410.6
+     - 27.63
+     - 27.5 to 27.6 up to code 8, then 27.0 to 27.4
+   * - ss_cold
+     - 422.6
+     - 28.81
+     - 28.6 to 28.8 up to code 8, then 26.9 to 28.3
+   * - ff_hot
+     - 395.4
+     - 26.52
+     - 26.2 to 26.5 throughout
+
+The whole trip scale follows VREF, which moves with process: an operating point of bias and vref at
+1.3 V gives 0.7007 V at tt, 0.7263 V at ss_cold and 0.6774 V at ff_hot. The I R part of VREF is PTAT
+(0.145, 0.132 and 0.166 V), so the spread is the diode's threshold, about +-20 mV of process on top of its
+drift with temperature. At ss_cold the steps also grow by up to 5 % below code 8, as VOUT nears 1 V.
+
+Any table of 16 codes is bound by these ratios. The span at ff_hot is the sum of the nominal steps scaled by
+about 0.966, and each step at ss_cold is its nominal scaled by 0.98 to 1.054. With every ss_cold step at
+exactly 28 mV, the ff_hot span reaches at most 392.9 mV, so span and step cannot both hold at ss_cold and
+ff_hot while VREF spreads by this much. A reference with less process spread would be the cure.
+
+- **Attempt 1 (the first table).** Uniform 27.33 mV steps: met at tt, step 28.81 mV at ss_cold, span
+  395.4 mV at ff_hot.
+- **Uniform steps of 26 mV for a span of 430 mV.** Not built: 16 codes with steps of 26 mV span 390 mV,
+  and a span of 430 mV needs an average step of 28.7 mV, so no table has both.
+- **Attempt 2 (the present table).** Steps narrowed below code 8 and widened above it, each chosen from the
+  measured ratio at ss_cold and tt so that it lands at 27.8 mV on the worse of the two
+  (``model/bukwell/trim.py``). trim_range, schematic divider: tt 405.3 mV span and 27.80 mV largest step,
+  ss_cold 417.2 mV and 27.90 mV, ff_hot 390.1 mV and 27.00 mV. Everything holds but the span at ff_hot.
+
+With the final pg_comp (its ramps now start the ready chain settled) trim_range on the schematic divider
+gives tt 403.8 mV and 27.61 mV, ss_cold 415.5 mV and 27.92 mV, ff_hot 388.6 mV and 26.83 mV
+(``signoff sim signoff/blocks.toml trim_range``, bias, vref and pg_comp drawn). One run at ss_cold before
+that preset read a step of 32.8 mV (code 10 to 11), from a ready chain left halfway by the operating point.
+
 Limiter
 -------
 
@@ -617,6 +667,36 @@ iq at tt rose from 197.2 to 237.5 nA, mostly from the 1:1 pull-down path.
   passes dead_peak on it, while an earlier 12,000-cycle run showed VOUT rising again to 0.928 V with
   VREF. The tag has not reached the 1.70 V clamp by then. A faster VREF start is the fix and is not
   built yet, so the case stands as its own item in ``signoff/pending``.
+
+Dead start
+----------
+
+Bench ``dead_start`` starts every node of the whole harvester at 0 V (uic), drives -14 dBm into 1 MOhm on
+the IP's own 50 pF and runs until PG passes 0.9 VOUT, capped at 150,000 RF cycles. It saves VOUT, PG,
+VREF, its unfiltered copy, ready, the shunt current, the shunt gate and the eleven stage nodes.
+
+A first run at tt, extracted core, code 8, before VREF had a fast start (100,000 cycles, 59 minutes of one
+core, our own run outside signoff), went as follows:
+
+- **0 to 20 us: the chain is dead.** VOUT stays at 3 to 7 mV. The odd nodes, which the pump capacitors tie
+  to RF, settle below ground (n1 at -0.15 to -0.2 V, n3 at -0.3 to -0.45 V, n11 at -0.71 V), because their
+  diodes to the substrate or to the well rectify the swing downward. The even nodes charge upward through
+  the same junctions, n4 from 0.37 to 0.56 V and n6 from -0.06 to 0.25 V. NMOS devices 1 to 3 have their
+  gates on n4, n5 and n6, so they stay off until those nodes rise.
+- **20 to 25 us: the chain wakes.** n6 reaches 0.94 V by 25 us, the compensated devices turn on in turn,
+  and VOUT rises to 0.2 V at 25 us and 0.45 V at 30 us, about 50 mV/us.
+- **35 to 57 us: the clamp takes the current.** The bias starts near VOUT = 0.6 V. The unfiltered copy of
+  VREF follows within microseconds (0.685 V at 40 us) and even overshoots to 0.868 V at 45 us while the bias
+  start-up decays, but VREF charges its 2 pF from 15 nA: 0.07 V at 40 us, 0.29 V at 45 us, 0.40 V at
+  57 us. The clamp sits at VOUT = VREF / 0.41, so from 45 us VOUT stalls at 0.91 to 0.93 V with up to
+  2.0 uA in the shunt.
+- **57 us on: VOUT rides the clamp up.** VOUT climbs at the rate that VREF charges (1.27 V at 80 us,
+  1.51 V at 109 us) with 0.3 to 0.9 uA still in the shunt. ready never asserted in the run, so PG stayed
+  low to the end.
+
+This is the failure that the review found, and it has two causes: VREF is slow, and the limiter regulates to
+wherever VREF stands. The chain's own start of about 20 us, set by the even nodes charging through
+junctions until devices 1 to 3 turn on, is no fault of the monitor and no part of the fix.
 
 Model
 -----
@@ -1123,3 +1203,39 @@ of the MIM top plate beyond capm, in parallel with each 0.29 pF pump capacitor. 
 estimates of 30 fF a node, so the L-match was tuned once more on the extraction (119 nH, see
 ``benches/lmatch.spice``). The schematic's wire-load estimates, which only rect_ratio and rect_base still
 use, are now back-annotated from this extraction (``benches/rect_core_loads.spice``).
+
+Monitor layout
+--------------
+
+``layout/bias.py`` and ``layout/vref.py`` draw the bias and the reference from devices that Magic's sky130
+generators make, with the helpers in ``layout/kit.py`` that every layout script shares (``make gds``).
+Each net runs on metal 2 from its terminal to a metal 3 track in a band between device rows. The script
+stops if the metal 2 of two nets would overlap.
+
+- **bias.** Each mirror device MP1 to MP6 and each cascode MPC1 to MPC6 is two half-width units in one
+  n-well, in columns ordered 1 2 3 4 5 6 6 5 4 3 2 1 with the cascode above its mirror, and shorted dummies
+  at both row ends. The K = 8 array is one row: a dummy, MN2A to MN2D, MN1, MN2E to MN2H and a dummy.
+  XR1A to XR1C are 3 x 20 equal segments of 75 um in one res_high_po array, with a dummy segment at each end
+  tied to gnd. One p-tap ring surrounds the NMOS and one n-well ring the PMOS. The three MIM capacitors sit
+  above the well.
+- **vref.** The segments of XR2 (VREF) and XR3 (its unfiltered copy) alternate in one array of 2 x 3 x 26
+  segments of 125 um, with a dummy at each end. XMD and XMDC sit side by side between shorted dummies in
+  their own p-tap ring. XCF is a 2 x 2 array of 15.8 um MIM units.
+- MOS dummies with every terminal on their bulk and dummy resistors with both ends on gnd are dropped by
+  LVS. gnd is the only substrate net.
+
+Failures met while drawing:
+
+- **Metal 2 of two nets overlapped in a shared band.** A terminal rising from the lower row and one falling
+  from the upper row could land at the same x (gnd of an MN dummy met dn2 of XMC2, and vcp of MPB1 met p1).
+  Terminals now fall to the band below when it holds their net, and rows share a band only where they
+  cannot meet.
+- **met1.2 at the string's gnd tie.** The tie via's metal 1 pad sat 0.025 um from the ring's contact strip.
+  The via now sits on the strip's end.
+- **XCF is wider than the MIM generator allows.** The generator caps a side at 30 um and silently drew
+  30 x 30 um. XCF is drawn as 2 x 2 units of 15.8 um, joined by metal 4 bars beyond the array.
+- **Ideal loads.** LVS failed on the estimated wire loads (CHW, CSW and CSB in bias, CFW in vref) until they
+  were removed; the extraction now carries them.
+- With nf = 2 the generator gives each finger its own gate bar, which the script joins in metal 1 at both
+  ends. The res_high_po generator extracts as the 0.35 um model, which signoff matches to the schematic's
+  res_high_po.
