@@ -1239,3 +1239,39 @@ Failures met while drawing:
 - With nf = 2 the generator gives each finger its own gate bar, which the script joins in metal 1 at both
   ends. The res_high_po generator extracts as the 0.35 um model, which signoff matches to the schematic's
   res_high_po.
+
+``layout/pg_comp.py`` draws pg_comp from the device lines of ``cells/pg_comp.spice`` at draw time, so a
+change of the netlist is redrawn by ``make gds``. Matched groups are placed in orders written in the
+script, each in its own row and guard ring, and every other device in netlist order, in rows of at most
+80 um split by bulk net. Gate risers drop into the channel below each row and source and drain risers rise
+into the channel above, on metal 2. Each channel's metal 3 tracks are packed from the left, and a net used
+in more than one channel gets a metal 4 spine. Every net is labelled.
+
+- **Trim tree.** XTRIM and XTG sit in columns under each other in tree order, so every level net stays local.
+- **Input pair.** XINTAP and XINREF are split into four single fingers each, in the order
+  D A B B A A B B A D.
+- **Load.** Two rows of seven units with dummies, point-symmetric. The diode units are exactly common-centroid;
+  the fifth cross unit of each side sits in the middle column.
+- **Added pairs.** The VREF buffer's inputs (XFSC against XFSR0 to XFSR2) are halved into w = 1 um units in
+  the order d R0 C R1 R2 R2 R1 C R0 d. The fast-fall pair has XFFTAP split into two w = 2 um units beside
+  XFFREF (d TAP REF TAP d), and the brown-out pair is halved into an ABBA row.
+- **Mirrors.** The w = 1 um units on icmp and on pgate are spread by drain net with dummies at both ends and
+  fold into two point-symmetric rows. The four w = 4 um units on icmp (XFSTAIL0, XFSTAIL1, XBOTAIL,
+  XBOUTN) have their own interdigitated row with w = 4 um dummies.
+- Not matched: the buffer's PMOS mirror, the brown-out loads, XFFP and XFFM, and XTAILF0 to XTAILF2 are
+  placed in netlist order, and the pgate row mixes w = 0.5 um units with two w = 1 um units.
+
+Failures met while drawing pg_comp:
+
+- **Ring contacts 0.165 um wide and apart** (licon.1, licon.2, licon.3). Contact centres off the 5 nm grid
+  were rounded edge by edge and one by one. The centres now step by exactly 0.34 um from one snapped first
+  centre.
+- **Metal 3 notch** (met3.2). A via3 pad and a via2 pad 0.185 um apart on a 0.3 um track left a notch. The
+  tracks are 0.5 um, as wide as the pads.
+- **MIM side over 30 um.** Larger capacitors are drawn as square blocks of equal units joined plate to plate
+  on metal 4; the first version left the upper units floating through a wrong strap offset.
+- **Multi-finger gate half floating** and **short fingers shorting source to drain** (both on a test netlist
+  with nf = 2 and nf = 3 at l = 0.15 um). Finger gates are joined by a metal 1 bar, and devices whose gate
+  contacts the generator puts above the fingers are drawn as single-finger units.
+- **Bench presets on unnamed nets.** signoff's extraction names unlabelled nets by position, so the
+  benches' ``.ic`` on ``xmon.xpg.above`` failed at ss_cold and ff_hot. Every inner net is now labelled.
