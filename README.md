@@ -92,20 +92,24 @@ trim_range).
 
 | Cell | File | Contents |
 |---|---|---|
-| rect_core | `cells/rect_core.spice` | twelve-stage level-3 back-compensated Dickson: nfet_01v8 devices 1 to 3 with gates on node k+3, pfet_01v8 devices 4 to 11 with gates on node k-4, each in its own n-well on its source, diode-connected device 12, cap_mim_m3_1 pump capacitors; drawn by `layout/rect_core.py` (7,700 µm²), and every bench simulates its extraction |
+| rect_core | `cells/rect_core.spice` | twelve-stage level-3 back-compensated Dickson: nfet_01v8 devices 1 to 3 with gates on node k+3, pfet_01v8 devices 4 to 11 with gates on node k-4, each in its own n-well on its source, diode-connected device 12, cap_mim_m3_1 pump capacitors; drawn by `layout/rect_core.py` |
 | rect_base | `cells/rect_base.spice` | the same devices and capacitors, diode-connected (baseline) |
 | cstore | `cells/cstore.spice` | 50 pF of cap_mim_m3_1 |
-| bias | `cells/bias.spice` | cascoded beta multiplier in weak inversion with res_high_po, a start-up that works at DC, mirrors for vref, pg_comp and limiter |
-| vref | `cells/vref.spice` | diode-connected nfet_01v8 under res_high_po, fed the PTAT current |
+| bias | `cells/bias.spice` | cascoded beta multiplier in weak inversion with res_high_po, a start-up that works at DC, mirrors for vref and its unfiltered copy, pg_comp and limiter; drawn by `layout/bias.py` |
+| vref | `cells/vref.spice` | diode-connected nfet_01v8 under res_high_po, fed the PTAT current, with a 2 pF filter on VREF and an unfiltered copy of the same string and diode; drawn by `layout/vref.py` |
 | divider | `cells/divider.spice` | 36 MΩ res_high_po string with 16 power-good sub-taps and TAP_LIM, MIM bypass; written by `model/bukwell/divider.py` from the trim table |
-| pg_comp | `cells/pg_comp.spice` | 4-level trim tree, comparator with a cross-coupled load (diode pair and cross pair), gain stage, ready delay that holds PG low until VREF has settled and re-arms on a brown-out |
+| pg_comp | `cells/pg_comp.spice` | 4-level trim tree with a lead capacitor onto the selected tap, comparator with a cross-coupled load (diode pair and cross pair) and a tail that grows on a fast fall, gain stage, a buffer that drives VREF onto its copy at start, ready once they agree, brown-out comparator that re-arms it; drawn by `layout/pg_comp.py` from its netlist |
 | limiter | `cells/limiter.spice` | one-stage amplifier with a tail that follows a replica of the shunt current and grows on a fast VOUT rise, lead capacitor, gate leaks whose strong part is switched by a logic-level enable once the bias runs, nfet_01v8 shunt |
 | bukwell, monitor | `cells/bukwell.spice` | tops that wire the leaves; never listed to signoff |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges
-every row of `signoff/bukwell.toml` and of the specification's locked limits, which that file includes.
+every row of the specification's locked limits in three configurations: `signoff/bukwell.toml` (kind models:
+the whole harvester and its block benches, with every drawn cell extracted), `signoff/rect_core.toml` (kind
+analog: the drawn core, its DRC, LVS and own row) and `signoff/blocks.toml` (kind analog: the drawn bias,
+vref and pg_comp with DRC, LVS and the rows that rest on each block; cstore, divider and limiter are not
+drawn yet, so their rows stand pending).
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which CI prints at the end of every run, with the reason for each row.
 
@@ -113,7 +117,7 @@ Three planted faults, each a patch in `tests/faults/` that signoff applies to a 
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| TRIM bits crossed in the trim tree | `trim_bits.patch` | trim_step |
+| TRIM bits crossed at the pg_comp ports (the drawn pg_comp follows its netlist's port order) | `trim_bits.patch` | trim_step |
 | device 7's gate on node 4, in the netlist and the layout script | `device7_gate.patch` | model_vout, on the extraction of the patched layout |
 | the via of one stage node left out of the drawn core | `missing_via.patch` | LVS of rect_core |
 
@@ -135,8 +139,8 @@ Longer records and the layout have targets of their own:
 
 | Target | What it does |
 |---|---|
-| `make gds`, `make extract` | draw rect_core into `build/gds/`, extract it into `build/extracted/` |
-| `make plot` | redraw `doc/rect_core_layout.png` from the built GDS |
+| `make gds`, `make extract` | draw rect_core, bias, vref and pg_comp into `build/gds/`, extract rect_core into `build/extracted/` |
+| `make plot` | redraw `doc/rect_core_layout.png` and `doc/monitor_layout.png` from the built GDS |
 | `make model` | the model bench alone at tt: block runs, fit, prediction and the transistor reference |
 | `make model-records` | model records at every corner into `build/records/`: VOUT and efficiency from -20 to 0 dBm into 1 MΩ and 250 kΩ, trips against trim code, and transistor points at tt beside the model (about 32 minutes on four cores; results in `doc/design_notes.rst`, Model records) |
 | `make plots` | redraw the datasheet plots `doc/vout_vs_power.png` and `doc/trips_vs_code.png` from `build/records/` |
@@ -144,15 +148,18 @@ Longer records and the layout have targets of their own:
 | `make crossings` | each block's shortest bench at the five crossings of the ranges (`benches/crossings.toml`) |
 | `make trim-temperature` | trimmed trips of codes 7 and 8 at 0, 27 and 70 C |
 | `make limiter-fast-rise` | the limiter's peak VOUT for 200 µA ramped in over 1 µs, at every corner |
+| `make dead-start` | a dead tag at -14 dBm into 1 MΩ from every node at 0 V until PG rises, at every corner (`benches/dead_start.toml`) |
+| `make pg-rearm` | the harvested sag continued below the brown-out trip and back to -14 dBm, at every corner (`benches/pg_rearm.toml`) |
+| `make pg-fall-rate` | PG's delay against the rate of a falling or rising VOUT, at every corner (`benches/pg_fall_rate.toml`) |
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one leaf cell a file, and the tops |
-| `benches/` | ngspice decks, the L-match, and `run.py`, which drives the command benches |
+| `benches/` | ngspice decks, the L-match, configurations of the benches that run outside CI, and `run.py`, which drives the command benches (`rectifier.py`, `monitor.py`, `limiter.py`, `model_runs.py`) |
 | `model/bukwell/` | the harvester model (`harvester.py`), the comparator noise estimate (`noise.py`), measurements, trim rule, divider generator, table generator, run helpers |
 | `model/trim_code.py` | the production trim command |
-| `signoff/` | configurations (`bukwell.toml` of kind models, `rect_core.toml` of kind analog), locked limits (copied), pending list |
-| `layout/` | `rect_core.py`, which draws rect_core into `build/gds/rect_core.gds`, and `plot.py` |
+| `signoff/` | configurations (`bukwell.toml` of kind models, `rect_core.toml` and `blocks.toml` of kind analog), locked limits (copied), pending list |
+| `layout/` | a script a drawn cell (`rect_core.py`, `bias.py`, `vref.py`, `pg_comp.py`), their shared helpers `kit.py`, and `plot.py` |
 | `tests/` | unit tests; `cases/` holds inputs written here, `faults/` the planted faults |
 | `doc/` | datasheet, design review, design notes, layout plot, `plots.py` for the datasheet plots |
 
