@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/run.py
 
-.PHONY: all whole model model-records venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise dead-start pg-rearm pg-fall-rate plots clean
+.PHONY: all whole model model-records venv tables unit gds extract plot signoff test trim-temperature loss crossings limiter-fast-rise dead-start dead-peak pg-rearm pg-fall-rate plots clean
 
 # Whole harvester at -14 dBm into 1 MOhm, typical: PG, then the model against the settled output
 all: whole model
@@ -62,6 +62,10 @@ endef
 # Dead start at -14 dBm into 1 MOhm
 dead-start: gds
 	$(call corners,benches/dead_start.toml,dead_start)
+
+# Dead tag at 0 dBm until VREF and the clamp have settled
+dead-peak: gds
+	$(call corners,benches/dead_peak.toml,rect_step_dead)
 
 # Recovery from a harvested sag to 0.85 V
 pg-rearm: gds

@@ -119,7 +119,7 @@ STEP_CASES = {
     "rise": dict(a0=emf(-14), a1=emf(0), vstart=1.25, pg_high=1, dead=0, stop_cycles=10000),
     # 0 dBm on a dead tag: every node, the bias and the reference start at 0 V; runs until VREF and the
     # clamp have settled, capped
-    "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=40000),
+    "dead": dict(a0=emf(0), a1=emf(0), vstart=0.0, pg_high=0, dead=1, stop_cycles=80000),
     # 0 to -14 dBm from the clamp: runs until the shunt has let go
     "fade": dict(a0=emf(0), a1=emf(-14), vstart=1.70, pg_high=1, dead=0, stop_cycles=8000),
 }
