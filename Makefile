@@ -106,10 +106,16 @@ plot: gds
 plots: venv
 	$(PYTHON) doc/plots.py
 
+# The whole harvester's configuration takes most of the run, so it gets all but two cores, and the drawn
+# blocks' configurations run one after another on the other two beside it. Its report is printed last.
 signoff: gds
-	@status=0; for config in $(CONFIGS); do \
-	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
-	done; exit $$status
+	@cores=$$(nproc); side=$$(( cores > 4 ? 2 : 1 )); main=$$(( cores > 1 ? cores - side : 1 )); \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $$main signoff/bukwell.toml > build/signoff_bukwell.log 2>&1 & \
+	whole=$$!; status=0; \
+	for config in $(filter-out signoff/bukwell.toml,$(CONFIGS)); do \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $$side $$config || status=1; \
+	done; \
+	wait $$whole || status=1; cat build/signoff_bukwell.log; exit $$status
 
 # The pending list is printed whatever the result.
 test: venv
