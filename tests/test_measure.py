@@ -625,12 +625,23 @@ def test_rearm_ends_at_the_later_event():
     assert measure.rearm(t, vout, pg, ready, fallen, RETURN, 1.2)[1] == pytest.approx(60e-6, abs=0.02e-6)
 
 
-@pytest.mark.parametrize("glitch", [25e-6, 65e-6])
+@pytest.mark.parametrize("glitch", [35e-6, 65e-6])
 def test_rearm_sees_pg_anywhere_in_the_hold(glitch):
     t, vout, pg, ready = harvested_sag()
     fallen = measure.pg_fall(t, vout, pg, RELEASE)[0]
     pg[at(t, glitch)] = 0.5 * vout[at(t, glitch)]
     assert measure.rearm(t, vout, pg, ready, fallen, RETURN, 1.2)[0] == pytest.approx(0.5)
+
+
+def test_rearm_leaves_out_the_falling_edge():
+    # PG decays through 0.1 of VOUT before ready falls at 32 us; the edge is the fall's, not the hold's
+    t, vout, pg, ready = harvested_sag()
+    edge = (t >= 20e-6) & (t < 30e-6)
+    pg[edge] = vout[edge] * np.interp(t[edge], [20e-6, 30e-6], [1.0, 0.0])
+    fallen = measure.pg_fall(t, vout, pg, RELEASE)[0]
+    assert measure.rearm(t, vout, pg, ready, fallen, RETURN, 1.2)[0] == pytest.approx(0.0)
+    pg[at(t, 40e-6)] = 0.2 * vout[at(t, 40e-6)]
+    assert measure.rearm(t, vout, pg, ready, fallen, RETURN, 1.2)[0] == pytest.approx(0.2)
 
 
 def test_rearm_ignores_pg_after_the_hold():

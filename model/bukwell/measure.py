@@ -433,9 +433,10 @@ def pg_fall(t, vout, pg, start):
 def rearm(t, vout, pg, ready, fallen, returned, rise):
     """PG after a brown-out whose supply returns at `returned`.
 
-    The hold starts once PG/VOUT is below 0.1 after `fallen` and lasts until VOUT has passed `rise` after
-    `returned` and ready, having fallen, has risen again. Returns the highest PG/VOUT over the hold, the
-    time the hold ends and PG/VOUT at the end of the waveform.
+    PG/VOUT must fall below 0.1 after `fallen`. The hold starts when ready falls after that, so that PG's
+    own falling edge lies outside it, and lasts until VOUT has passed `rise` after `returned` and ready has
+    risen again. Returns the highest PG/VOUT over the hold, the time the hold ends and PG/VOUT at the end
+    of the waveform.
     """
     t, (vout, pg, ready) = _checked(t, vout, pg, ready)
     if not t[0] <= fallen < returned < t[-1]:
@@ -454,5 +455,5 @@ def rearm(t, vout, pg, ready, fallen, returned, rise):
     back = t >= returned
     passed_at = crossing(t[back], vout[back], rise, "rise")
     end = max(ready_at, passed_at)
-    hold = (t >= start) & (t <= end)
+    hold = (t >= t[dropped[0]]) & (t <= end)
     return float(np.max(fraction[hold])), end, float(fraction[-1])
