@@ -438,6 +438,20 @@ benches/pg_fall_rate.toml``):
 A negative delay at ss_cold is the lead: at slow rates the tree barely conducts there and the tap follows
 the capacitive ratio, so PG falls a few millivolts early. PG never rises early on a fast rise.
 
+**The fall on the drawn pg_comp (open).** Once pg_comp was drawn and bukwell's benches simulated its
+extraction, pg_fall missed by far: PG fell at 0.885 V at tt, 216 mV below the falling trip (``signoff
+sim`` of pg_fall, bias, vref and pg_comp extracted), about where the brown-out detector fires, and the
+recovery run of pg_rearm at tt fell at the same point. The extraction adds 30 fF from selected to gnd,
+9.8 fF to vout and about 30 fF to other nets, so the lead's share fell from about 0.55 to 0.45.
+
+4. Lead raised to 180 fF for the extracted node (attempt 4): pg_fall on the extraction gave -191 mV (tt),
+   -269 mV (ss_cold) and -150 mV (ff_hot), and a block run at 20 mV/us on the extraction at tt still put
+   PG 8.4 us late, while the same lead on the schematic made PG fall 7 us early at 1 mV/us. So the tap's
+   share is not the main loss on the drawn cell. The lead went back to 120 fF. The cause is not traced;
+   one candidate is the extra tail's gate (ff_gate), which a single 3.75 nA unit charges through XFFM and
+   which carries the gates of XTAILF0 to XTAILF2 and their wiring. The row stands in ``signoff/pending``
+   with the figures of the CI run named in the README.
+
 The brown-out comparator now compares t0 with vcopy and runs four times its former current (15 nA tail
 and pull-down), and low enters the ready NOR directly. On a V-shaped supply sag at 20 mV/us down and
 25 mV/us up it fires at every corner for a sag to 0.85 V, and at ss_cold for 0.90 V, but not at tt or
