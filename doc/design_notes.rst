@@ -685,7 +685,7 @@ iq at tt rose from 197.2 to 237.5 nA, mostly from the 1:1 pull-down path.
 Dead start
 ----------
 
-Bench ``dead_start`` starts every node of the whole harvester at 0 V (uic), drives -14 dBm into 1 MOhm on
+Bench ``dead_start`` (``benches/dead_start.toml``, outside CI) starts every node of the whole harvester at 0 V (uic), drives -14 dBm into 1 MOhm on
 the IP's own 50 pF and runs until PG passes 0.9 VOUT, capped at 150,000 RF cycles. It saves VOUT, PG,
 VREF, its unfiltered copy, ready, the shunt current, the shunt gate and the eleven stage nodes.
 
@@ -711,6 +711,26 @@ core, our own run outside signoff), went as follows:
 This is the failure that the review found, and it has two causes: VREF is slow, and the limiter regulates to
 wherever VREF stands. The chain's own start of about 20 us, set by the even nodes charging through
 junctions until devices 1 to 3 turn on, is no fault of the monitor and no part of the fix.
+
+With VREF's fast start and the ready detector of pg_comp (``signoff sim benches/dead_start.toml
+dead_start --corner tt``, bias and vref drawn, pg_comp schematic, this revision), the same dead start at tt
+reaches the trimmed rising trip of 1.209 V after 56,850 RF cycles (62 us) and PG rises after 94,275 cycles
+(103 us) at VOUT 1.582 V, with PG/VOUT 0.9997 at the end (row dead_start_pg) and at most 0.066 before the
+trip (row dead_start_early). VOUT no longer stalls: the clamp follows VREF, which the buffer holds on its
+unfiltered copy within microseconds of the bias start. PG comes about 40 us after VOUT passes the trip,
+which is the ready detector waiting for VREF to agree with its copy and relax after the bias start-up's
+overshoot. The run took 94 minutes of one core on a loaded machine, which is why it stays outside CI.
+ss_cold and ff_hot were not run to completion in this revision.
+
+The dead tag at 0 dBm (``rect_step_dead``, now ending only on a settled VREF and clamp) did not finish
+within signoff's 30-minute limit for one run at any corner (first attempt), so it moved to
+``benches/dead_peak.toml`` with a cap of 80,000 cycles (``make dead-peak``). The bias start-up sets the
+length: on a 10 us supply ramp to 1.7 V the unfiltered copy of VREF overshoots to about 1.5 V and comes
+within 1 % of its final value only after 39 us at tt, 45 us at ss_cold and 27 us at ff_hot (scratch
+transient of bias and vref). The overshoot is the mirror gate p1, which the start-up pulls down and which
+recovers through its 1 pF hold capacitor; a 0.25 pF hold capacitor brought tt to 25 us in the same
+scratch run, but it was not adopted in this revision, because the hold capacitor also keeps the mirrors
+steady on fast VOUT edges and the power-step rows were not rerun with it.
 
 Model
 -----
