@@ -463,6 +463,14 @@ was strengthened) VOUT bottomed at 0.829 V, ready fell at the bottom and stayed 
 1e-3 of VOUT up to the 63,000-cycle cap at VOUT 1.139 V, climbing about 6 mV/us; that run took 1,210 s of
 CPU. A complete run needs about 90,000 cycles at tt and several times that at ss_cold.
 
+With the final cell the recovery at tt (``signoff sim benches/pg_rearm.toml pg_rearm --corner tt``, bias,
+vref and pg_comp drawn, 3,887 CPU seconds) ran 114,360 cycles: VOUT bottomed at 0.828 V, ready fell, and
+PG stayed at most 0.1 of VOUT until VOUT had passed the rising trip and ready had run again, 90 us after
+the RF returned; PG then rose to 0.90 of VOUT, where the run stops (rows pg_fall_rearm and
+pg_fall_return met). That run's highest PG/VOUT in the hold read 0.0995, because the hold then started at
+PG's own falling edge; ``measure.rearm`` now starts it when ready falls, and the run was not repeated.
+ss_cold and ff_hot were not run.
+
 Trim at every corner
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -719,7 +727,7 @@ reaches the trimmed rising trip of 1.209 V after 56,850 RF cycles (62 us) and PG
 trip (row dead_start_early). VOUT no longer stalls: the clamp follows VREF, which the buffer holds on its
 unfiltered copy within microseconds of the bias start. PG comes about 40 us after VOUT passes the trip,
 which is the ready detector waiting for VREF to agree with its copy and relax after the bias start-up's
-overshoot. The run took 94 minutes of one core on a loaded machine, which is why it stays outside CI.
+overshoot. The run took 5,568 CPU seconds (93 minutes) on a loaded machine, which is why it stays outside CI.
 ss_cold and ff_hot were not run to completion in this revision.
 
 The dead tag at 0 dBm (``rect_step_dead``, now ending only on a settled VREF and clamp) did not finish
