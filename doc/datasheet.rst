@@ -10,9 +10,17 @@ nfet_01v8 devices 1 to 3 sit on node k+3 and those of pfet_01v8 devices 4 to 11 
 sees part of the stage voltage and the effective threshold falls. Device 12 stays diode-connected to limit
 reverse leakage, each PMOS has its own n-well on its source, and the pump capacitors are cap_mim_m3_1. A
 nanoamp beta-multiplier bias with a start-up that works at DC feeds a reference (a diode-connected nfet_01v8
-under res_high_po). A 36 MOhm res_high_po divider on VOUT has 16 sub-taps for the power-good comparator,
-which has cross-coupled hysteresis and a 4-bit trim, and one tap (TAP_LIM) for a one-stage amplifier that
-drives an nfet_01v8 shunt that clamps VOUT below 1.95 V.
+under res_high_po, filtered by 2 pF to give VREF) and, from a sixth leg, an unfiltered copy of the same string
+and diode (vcopy). A 36 MOhm res_high_po divider on VOUT has 16 sub-taps for the power-good comparator, which
+has cross-coupled hysteresis, a 4-bit trim, a 120 fF lead from VOUT onto the selected tap and an extra tail
+that grows on a fast fall. One further tap (TAP_LIM) feeds a one-stage amplifier that drives an nfet_01v8
+shunt that clamps VOUT below 1.95 V.
+
+The copy settles within microseconds of the bias, while VREF alone would charge its filter from 15 nA. At
+start a buffer in pg_comp therefore drives VREF onto vcopy with up to 120 nA until the two agree, and the
+ready signal that releases PG waits for that agreement (see PG in the pin table). A brown-out comparator
+compares sub-tap t0 with vcopy and drops ready when VOUT sags, so every recovery runs the same sequence
+again.
 
 .. code-block:: text
 
@@ -30,7 +38,8 @@ drives an nfet_01v8 shunt that clamps VOUT below 1.95 V.
                    │      └── 16 sub-taps ──► trim tree ──► pg_comp ──► PG
                    │                              ▲
                    │                          TRIM[3:0]
-                   ├── bias ──► vref (VREF to pg_comp and limiter)
+                   ├── bias ──► vref ──┬── VREF, 2 pF filter ──► pg_comp and limiter
+                   │                   └── vcopy, unfiltered ──► pg_comp (VREF buffer, ready, brown-out)
                    └── tag load
 
 Pins
@@ -55,7 +64,9 @@ Pins
    * - PG
      - output
      - Power-good, CMOS between GND and VOUT. It is low below the falling threshold, and after start-up or a
-       brown-out it is held low until a ready delay has outlasted the settling of VREF.
+       brown-out it is held low until ready asserts. ready asserts about 15 us after VREF has come to agree
+       with vcopy, plus about 25 us for VREF to relax once the buffer stops, and only while the bias runs
+       and the brown-out detector is not asserted.
    * - TRIM[3:0]
      - input
      - Static threshold code at CMOS levels of VOUT, TRIM3 the most significant bit. A higher code gives a
@@ -120,11 +131,16 @@ Rows with mismatch run 30 fixed-seed samples at every corner.
 Electrical characteristics
 --------------------------
 
-Every figure in the tables below comes from the bench named in its Run column, in the signoff run that
-``.ci/run`` made on a clean clone of revision 93e1722 (``signoff/bukwell.toml`` and, for core_m14,
-``signoff/rect_core.toml``). Typ is the tt corner, and Min and Max are taken over tt, ss_cold and ff_hot.
-Where a row has mismatch, Min and Max span all 90 samples and Typ is the mean of the 30 tt samples. A row
-judged at tt alone gives Typ only. The Source column says where the transistors come from:
+The tables below are those of the signoff run that ``.ci/run`` made on a clean clone of revision 93e1722
+(``signoff/bukwell.toml`` and, for core_m14, ``signoff/rect_core.toml``), and every figure comes from the
+bench named in its Run column. In that run the monitor blocks were schematics, bias and vref had no
+unfiltered copy of VREF yet, and pg_comp was the previous design, with a 320 us ready delay in place of the
+VREF buffer and without the tap lead or the fast-fall tail. The tables have not been updated for this
+revision. The figures of this revision's CI run are in the README's results table, and the sections after
+the trim procedure give this revision's own runs of the new behaviour. Typ is the tt corner, and Min and
+Max are taken over tt, ss_cold and ff_hot. Where a row has mismatch, Min and Max span all 90 samples and Typ
+is the mean of the 30 tt samples. A row judged at tt alone gives Typ only. The Source column says where the
+transistors come from:
 
 - E: rect_core from the extraction of its drawn layout, every other cell as its schematic.
 - S: schematic throughout.
@@ -352,7 +368,7 @@ output power over the power that the core receives.
      - pg_sag
      - S
    * - PG over VOUT after each sag and a ramp above the trip
-     - ramp to 20 mV above the rising trip, past the ready delay
+     - ramp to 20 mV above the rising trip, once ready has asserted again
      - 0.9996
      - 0.9997
      - 1.0000
@@ -421,6 +437,11 @@ output power over the power that the core receives.
      - lim_clamp
      - S
 
+The iq bench now powers the monitor from the corner supply but at most 1.5 V, so at ff_hot, whose 1.95 V
+lies above the clamp, it reports the monitor current instead of the shunt's. A ``signoff sim`` of iq in
+this revision with bias, vref and pg_comp extracted (divider, limiter and cstore schematic) gives 428.3 nA
+at ff_hot from 1.5 V, above the 400 nA that the specification sets at tt; the iq_1v5 row is judged at tt only.
+
 .. list-table:: Power steps
    :header-rows: 1
    :widths: 24 26 8 8 8 7 11 8
@@ -442,8 +463,8 @@ output power over the power that the core receives.
      - rect_step_rise
      - E
    * - Peak VOUT on a dead tag
-     - 0 dBm with every node, the bias and the reference at 0 V, 1 MOhm
-     - 0.902 [#dead]_
+     - 0 dBm with every node, the bias and the reference at 0 V, 1 MOhm, old end condition [#dead]_
+     - 0.902
      - 1.047
      - 1.196
      - V
@@ -529,8 +550,10 @@ below, from ``make model-records``.
 .. [#m10] At ff_hot the mean of the window lies 27.8 mV below the 1.2247 V hold, so the bench gives no drift
    figure there. See eff_m10dbm_250k in the compliance table.
 .. [#m17] The mean of the window lies 9.2 mV below the 1.25 V hold.
-.. [#dead] A local peak at ff_hot, where VOUT follows the still-settling VREF and has not reached the clamp
-   within the run.
+.. [#dead] In the run of 93e1722 rect_step_dead ended at the first 20 mV dip below a peak, which at ff_hot
+   was a local peak while the clamp still followed a charging VREF. The bench now ends only once VREF is
+   within 1 % of its DC value and VOUT within 50 mV of its clamp. That takes longer than the CI budget, so
+   it runs outside CI (``make dead-peak``), and its figure is not yet available for this revision.
 
 Specification compliance
 ------------------------
@@ -663,11 +686,11 @@ electrical characteristics, from the same sign-off run.
      - 1.910 V at ss_cold
    * - dead_peak
      - Own row. Peak VOUT at most 1.95 V for 0 dBm on a dead tag
-     - met
+     - pending
      - E
-     - 1.196 V at ss_cold. At ff_hot the row is met on a local peak of 0.902 V, because the clamp follows
-       VREF, which charges its 2 pF filter from 15 nA and settles slower than the run. The tag has not
-       reached the clamp by the end, and a faster VREF start is not built yet.
+     - 1.196 V at ss_cold in the run of 93e1722, with the old end condition [#dead]_. At ff_hot that run
+       stopped on a local peak of 0.902 V. The row now runs outside CI on a settled VREF and clamp and has
+       no figure for this revision yet.
    * - fade_margin
      - Own row. VOUT stays above the falling trip while 0 dBm fades to -14 dBm
      - met
@@ -724,9 +747,14 @@ electrical characteristics, from the same sign-off run.
      - E
      - 6.15 % at ff_hot, the same reverse conduction as eff_m10dbm_250k
 
-.. [#trim] The trim rows are judged at tt. A separate ``signoff sim`` of trim_range gives a largest step of
-   28.8 mV at ss_cold and a span of 395 mV at ff_hot (schematic). The trimmed-threshold row covers those
-   corners.
+.. [#trim] The trim rows are judged at tt. With the uniform trim table of 93e1722, a separate ``signoff sim``
+   of trim_range gave a largest step of 28.8 mV at ss_cold and a span of 395 mV at ff_hot (schematic). This
+   revision's table and its figures at every corner are in the trim procedure.
+
+This revision adds pg_fall_margin to the CI rows, and the rows dead_start_pg, dead_start_early,
+pg_fall_rearm and pg_fall_return, which run outside CI. They are not in the table, because the run of
+93e1722 did not have them. Their figures are in the sections on the start-up from a dead tag and on PG on a
+falling VOUT, and pg_fall_margin stands open in ``signoff/pending``.
 
 The following cases lie outside the rows and are still open:
 
@@ -760,9 +788,10 @@ The rising threshold is trimmed once in production, at 27 C:
 The command needs only Python 3.11 or later and runs from any folder. The threshold is given in volts or
 with its unit (``1.2154``, ``1.2154V``, ``1215.4mV`` and ``1215.4 mV`` are the same part). Every
 input-referred error scales with the tap fraction, so the trimmed rise of code c is the untrimmed rise times
-T(c) / 1.21364, where T(c) is the nominal rise of code c in ``model/bukwell/trim.py``. The command picks the code whose predicted rise lies nearest 1.200 V,
-the lower code on a tie. An untrimmed threshold from 1.0012 V to 1.5024 V gets a code within 1.16 V to
-1.24 V. A part outside that range is refused with a message on stderr, no code and exit status 1:
+T(c) / T(8), where T(c) is the nominal rise of code c in the table below. The command picks the code whose
+predicted rise lies nearest 1.200 V, the lower code on a tie. An untrimmed threshold from 1.0012 V to
+1.5024 V gets a code within 1.16 V to 1.24 V. A part outside that range is refused with a message on
+stderr, no code and exit status 1:
 
 .. code-block:: text
 
@@ -771,6 +800,190 @@ the lower code on a tie. An untrimmed threshold from 1.0012 V to 1.5024 V gets a
 
 The pg_trim bench applies the same rule to every mismatch sample, and the trimmed rows of the electrical
 characteristics come from it.
+
+The divider's sub-taps set the nominal rising thresholds (``NOMINAL_V`` in ``model/bukwell/trim.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - TRIM[3:0]
+     - Nominal rise (V)
+   * - 0
+     - 0000
+     - 1.00164
+   * - 1
+     - 0001
+     - 1.02824
+   * - 2
+     - 0010
+     - 1.05484
+   * - 3
+     - 0011
+     - 1.08124
+   * - 4
+     - 0100
+     - 1.10774
+   * - 5
+     - 0101
+     - 1.13414
+   * - 6
+     - 0110
+     - 1.16054
+   * - 7
+     - 0111
+     - 1.18704
+   * - 8
+     - 1000
+     - 1.21364
+   * - 9
+     - 1001
+     - 1.24044
+   * - 10
+     - 1010
+     - 1.26774
+   * - 11
+     - 1011
+     - 1.29574
+   * - 12
+     - 1100
+     - 1.32374
+   * - 13
+     - 1101
+     - 1.35154
+   * - 14
+     - 1110
+     - 1.37894
+   * - 15
+     - 1111
+     - 1.40614
+
+The steps are 26.4 mV to 26.6 mV up to code 8 and 26.8 mV to 28.0 mV above it. The whole trip scale
+follows VREF, and at ss_cold it grows by up to 5 % below code 8 as VOUT nears 1 V, while at tt and ff_hot it
+holds within 1 %. Each step is therefore chosen from its measured ratio at ss_cold and tt so that it lands
+near 27.8 mV on the worse of the two, which narrows the steps below code 8 and widens those above it
+(``doc/design_notes.rst``, Trim at every corner).
+
+A ``signoff sim`` of trim_range in this revision, on the schematic divider with bias, vref and pg_comp
+extracted, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Span, code 15 rise minus code 0 rise (mV)
+     - Largest step between adjacent codes (mV)
+   * - tt
+     - 403.8
+     - 27.61
+   * - ss_cold
+     - 415.5
+     - 27.92
+   * - ff_hot
+     - 388.6
+     - 26.83
+
+The span at ff_hot misses the 400 mV that trim_span_drawn (``signoff/blocks.toml``) asks at every corner,
+and the row stands in ``signoff/pending`` with its analysis. VREF, and with it the trip scale, spreads with
+process, so with every step at ss_cold at 28 mV no table of 16 codes spans more than 392.9 mV at ff_hot. A reference with less process spread would cure it.
+
+Start-up from a dead tag
+------------------------
+
+Bench dead_start starts every node of the whole harvester at 0 V and drives -14 dBm into 1 MOhm, with
+cstore alone as storage, until PG passes 0.9 of VOUT or 150,000 RF cycles have run. A run takes longer than
+the CI budget, so it runs outside CI by ``make dead-start`` (``benches/dead_start.toml``, rows dead_start_pg
+and dead_start_early). Our ``signoff sim`` of this revision at tt, with rect_core, bias and vref extracted
+and pg_comp as its schematic, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event or figure
+     - tt
+   * - VOUT reaches the trimmed rising trip (1.209 V)
+     - 56,850 cycles (62 us)
+   * - PG rises
+     - 94,275 cycles (103 us), VOUT 1.582 V
+   * - PG over VOUT at the end (dead_start_pg, at least 0.9)
+     - 0.9997
+   * - Highest PG over VOUT before the trip (dead_start_early, at most 0.1)
+     - 0.066
+
+VOUT does not stall on the clamp, because VREF follows vcopy within microseconds of the bias start. PG
+rises about 40 us after VOUT has passed the trip, which is the ready sequence. ss_cold and ff_hot were not
+run to completion in this revision.
+
+Bench pg_rearm continues the harvested sag of pg_fall (next section) to 0.85 V, below the brown-out trip,
+and then returns -14 dBm. It runs outside CI by ``make pg-rearm`` (``benches/pg_rearm.toml``). In our
+``signoff sim`` of this revision at tt, with rect_core, bias, vref and pg_comp extracted, VOUT bottomed at
+0.828 V. PG stayed at most 0.1 of VOUT (highest 0.0995, but that run measured the hold from PG's own falling edge;
+the measurement now starts it when ready falls, and the run was not repeated) until VOUT had passed the rising
+trip and ready had run again, 90 us after the RF returned, and PG then rose again (PG over VOUT 0.901 at the
+end of the run, row pg_fall_return). The other corners were not run.
+
+PG on a falling VOUT
+--------------------
+
+When the RF leaves a settled -14 dBm harvester into 1 MOhm with cstore alone, VOUT falls about 20 mV/us
+through the falling trip. Bench pg_fall_rate ramps the monitor's supply through 100 Ohm at a fixed rate,
+down from 0.1 V above the rising trip to 0.12 V below the falling trip, and up from 0.05 V below the
+falling trip to 0.1 V above the rising trip, with the production code of each corner and the ready chain
+preset settled. The delay runs from VOUT crossing the trimmed static trip to PG crossing half of VOUT. The
+comparator's designer ran it in this revision (``signoff sim benches/pg_fall_rate.toml``) on the schematic
+pg_comp, with bias and vref extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge and rate of VOUT
+     - tt (us)
+     - ss_cold (us)
+     - ff_hot (us)
+   * - Falling, 1 mV/us
+     - 1.17
+     - -4.40
+     - 4.85
+   * - Falling, 5 mV/us
+     - 0.56
+     - -1.17
+     - 3.62
+   * - Falling, 20 mV/us
+     - 0.64
+     - 1.10
+     - 1.90
+   * - Falling, 50 mV/us
+     - 1.49
+     - 2.50
+     - 1.52
+   * - Rising, 1 mV/us
+     - 14.7
+     - 14.1
+     - 12.0
+   * - Rising, 5 mV/us
+     - 7.7
+     - 8.8
+     - 8.0
+   * - Rising, 20 mV/us
+     - 4.5
+     - 6.0
+     - 4.7
+   * - Rising, 50 mV/us
+     - 3.8
+     - 5.4
+     - 3.5
+
+A negative delay means that PG fell before VOUT reached the trip. At ss_cold and slow rates the trim tree
+barely conducts and the tap follows the capacitive ratio of the lead, so PG falls a few millivolts early.
+PG never rose early.
+
+On the drawn (extracted) pg_comp PG falls much later on a harvested sag. In an attempt with the lead
+raised to 180 fF for the extracted node, pg_fall (``signoff sim`` of this revision, rect_core, bias, vref
+and pg_comp extracted) found VOUT 191 mV (tt), 269 mV (ss_cold) and 150 mV (ff_hot) below the trimmed
+falling trip when PG fell, against the -50 mV of pg_fall_margin, and a block run at 20 mV/us on the
+extraction at tt gave 8.4 us of delay. With the 120 fF lead of this revision PG fell at 0.885 V at tt,
+216 mV below the trip and about where the brown-out detector fires. The cause is not traced, so the table
+above holds for the schematic pg_comp only, and the row stands open in ``signoff/pending``.
 
 Limiter stability and storage capacitance
 -----------------------------------------
@@ -866,7 +1079,8 @@ agreement at tt and -14 dBm is a specified row.
 
 .. image:: trips_vs_code.png
 
-Rising and falling trips against the trim code, as model lines and transistor markers at each corner.
+Rising and falling trips against the trim code, as model lines and transistor markers at each corner. The
+plot was drawn before this revision's trim table and shows the earlier table of uniform steps.
 
 .. image:: rect_core_layout.png
 
