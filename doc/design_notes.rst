@@ -740,6 +740,13 @@ recovers through its 1 pF hold capacitor; a 0.25 pF hold capacitor brought tt to
 scratch run, but it was not adopted in this revision, because the hold capacitor also keeps the mirrors
 steady on fast VOUT edges and the power-step rows were not rerun with it.
 
+``make dead-peak`` with bias, vref and pg_comp extracted reached the new end at ff_hot after 54,389 cycles
+(VREF 1.0 % from its DC value of 0.6755 V, VOUT 25 mV above the clamp, 5.1 uA in the shunt), and dead_peak
+misses there: VOUT peaks at 2.040 V at cycle 28,807, while the clamp follows the overshooting copy of VREF.
+A faster bias recovery after its start (the smaller hold capacitor above, or a start-up that lets go of p1
+sooner) is the mend to try next. The run at tt had not finished at the end of the session, and the one at
+ss_cold was stopped to free a core for the CI run.
+
 Model
 -----
 
