@@ -15,12 +15,13 @@ a trimmed power-good comparator and a shunt limiter. There is no other supply an
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of revision 93e1722
-(`signoff/bukwell.toml` and `signoff/rect_core.toml`); the later commits change only documents and the
-plots. Rows marked E simulate rect_core from the
-extraction of its drawn layout, with every other cell as its schematic; rows marked S are schematic
-throughout (block benches without the rectifier, and comp_over_base, which the specification states on
-schematics). Rows with mismatch give the range over 30 fixed-seed samples.
+The two tables below are the figures of the `signoff run` that `.ci/run` made on a clean clone of revision
+93e1722 (`signoff/bukwell.toml` and `signoff/rect_core.toml`). In that run rect_core was extracted and every
+other cell was a schematic (rows marked E; rows marked S are schematic throughout, M the model), and
+pg_comp still had its 320 us ready delay and no fast-fall path. Rows with mismatch give the range over 30
+fixed-seed samples. Since then bias, vref and pg_comp are drawn and every bench of `signoff/bukwell.toml`
+simulates them extracted; the figures that this revision's own runs gave follow the tables, each with its
+run. A complete `.ci/run` of this revision had not finished when these documents were written.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,15 +69,29 @@ Rows of the project's own configuration, from the reviews of the plan and of the
 | conversion_m14 (printed budget) | ≥ 6.1 % | 14.4 | 7.6 | 10.0 | rect_match | E |
 | conversion_m10 (printed budget) | ≥ 8.4 % | 10.0 | 10.3 | 6.1 | rect_match | E |
 
-One row stays open, eff_m10dbm_250k at ff_hot, with its analysis in `doc/design_notes.rst`. At ff_hot and
--10 dBm the top compensated PMOS conduct backward, and five recorded sizings show that a cure costs the
--14 dBm rows at ss_cold. On a dead tag at ff_hot the clamp follows VREF, which settles slower than the
-run, so dead_peak is met there on a local peak of 0.902 V while the tag has not yet reached
-the 1.70 V clamp; this is listed as its own item. The crossings of the ranges (`make crossings`) add three
-listed misses.
-`signoff/pending` gives every open item with its reason. The trim_range rows are judged at tt; at ss_cold
-and ff_hot the schematic gives a largest step of 28.8 mV and a span of 395 mV (`signoff sim` of
-trim_range).
+### This revision
+
+Figures from `signoff sim` and `signoff run` of this revision (bias, vref and pg_comp extracted with rect_core;
+divider, limiter and cstore schematic unless a row says otherwise):
+
+| Item | Figure | Run |
+|---|---|---|
+| bias, vref, pg_comp | DRC 0 errors (Magic and KLayout), LVS match; areas 16,314, 23,961 and 19,192 µm², wiring 1,171, 297 and 1,459 fF; rect_core 7,355 µm² | `signoff run signoff/blocks.toml` |
+| bias_startup_drawn (≥ 2 nA) | 14.77 / 12.33 / 18.72 nA at tt / ss_cold / ff_hot | bias_start, blocks |
+| trip_drawn, hysteresis_drawn (30 samples, met on the schematic divider) | pending until the divider, limiter and cstore are drawn | pg_trim, blocks |
+| trim_span_drawn, trim_step_drawn (schematic divider) | 403.8 / 415.5 / 388.6 mV and 27.61 / 27.92 / 26.83 mV; the span at ff_hot misses 400 mV | trim_range |
+| rect_m14 (drift from 1.25 V) | 24.1 / 3.17 / 7.01 mV/µs | rect_m14, in a first .ci/run of this work (revision 8c25268), stopped before its end on a loaded machine |
+| rect_m10 (drift from 1.2247 V) | 1.41 / 5.19 mV/µs at tt / ss_cold; ff_hot 34.9 mV below the hold (out of reach) | rect_m10, same run |
+| dead start at -14 dBm, tt (pg_comp schematic) | VOUT at the trip after 56,850 cycles, PG after 94,275 cycles at VOUT 1.582 V, PG/VOUT 0.9997; at most 0.066 before the trip | `make dead-start` |
+| recovery after a harvested sag, tt | PG low until the trip and ready, then PG rises | `make pg-rearm` |
+| pg_fall_margin (≥ -50 mV) | -216 mV at tt on the drawn pg_comp (-18 / -23 / -49 mV on the schematic) | pg_fall |
+| dead_peak (≤ 1.95 V), ff_hot | 2.040 V once VREF and the clamp have settled | `make dead-peak` |
+| iq from 1.5 V at ff_hot | 428.3 nA | iq |
+
+`signoff/pending` gives every open item with its reason: eff_m10dbm_250k at ff_hot (out of reach), the
+fall of PG on the drawn pg_comp, the trim span at ff_hot, the rows that wait for the divider, limiter and
+cstore layouts, dead_peak at ff_hot, the runs that stay outside CI, and the crossings and limiter items of
+earlier work.
 
 ## Ports of `bukwell`
 
