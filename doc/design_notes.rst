@@ -1067,6 +1067,60 @@ Three cases miss, and none is mended yet, so each stands in ``signoff/pending``:
 Bench CPU time
 --------------
 
+
+**This revision.** With bias, vref and pg_comp extracted, every whole-harvester run costs about three times
+the CPU time it did with the schematic monitor, because the extractions add about 1,800 parasitic
+capacitors and split the reference strings into 216 resistor segments. CPU seconds a corner from the
+``cpu time`` lines of the ``.ci/run`` of revision a6f9faf (a clean clone with an empty HOME, on a machine
+that also ran two dead-tag runs of ``make dead-peak``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rect_m14
+     - 391
+     - 369
+     - 368
+   * - rect_m10
+     - 488
+     - 481
+     - 444
+   * - rect_m17
+     - 344
+     -
+     -
+   * - rect_p0
+     - 971
+     - 1,031
+     - 922
+   * - rect_ratio
+     - 1,316
+     -
+     -
+   * - whole
+     - 1,029
+     - see below
+     - 882
+   * - iq
+     - 12
+     -
+     -
+   * - trim_range
+     - 83
+     -
+     -
+   * - pg_range
+     - 39
+     - 38
+     - 40
+
+The benches that may pass ten minutes of one core set ``minutes = 60`` with the reason beside them in
+``signoff/bukwell.toml``. The whole of ``.ci/run`` now takes well over 30 minutes on 8 cores; this stands as
+an open item in ``signoff/pending``. The earlier table below is from the schematic monitor.
 CPU seconds a corner, from the ``cpu time`` line that ``benches/run.py`` writes into each command bench's
 signoff log (``build/signoff/bukwell/spec/BENCH/CORNER/command.log``), in the full ``.ci/run`` on a clean
 clone of revision 93e1722 with an empty HOME. pg_trim is the sum of its 30 mismatch samples. The plain decks
