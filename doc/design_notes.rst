@@ -743,9 +743,10 @@ steady on fast VOUT edges and the power-step rows were not rerun with it.
 ``make dead-peak`` with bias, vref and pg_comp extracted reached the new end at ff_hot after 54,389 cycles
 (VREF 1.0 % from its DC value of 0.6755 V, VOUT 25 mV above the clamp, 5.1 uA in the shunt), and dead_peak
 misses there: VOUT peaks at 2.040 V at cycle 28,807, while the clamp follows the overshooting copy of VREF.
-A faster bias recovery after its start (the smaller hold capacitor above, or a start-up that lets go of p1
-sooner) is the mend to try next. The run at tt had not finished at the end of the session, and the one at
-ss_cold was stopped to free a core for the CI run.
+At tt it reached its end after 64,306 cycles and misses too: 2.132 V at cycle 33,486 (VREF 0.57 % from its
+DC value of 0.6988 V). A faster bias recovery after its start (the smaller hold capacitor above, or a
+start-up that lets go of p1 sooner) is the mend to try next. The run at ss_cold was stopped to free a core
+for the CI run.
 
 Model
 -----
