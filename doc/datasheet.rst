@@ -977,12 +977,12 @@ A negative delay means that PG fell before VOUT reached the trip. At ss_cold and
 barely conducts and the tap follows the capacitive ratio of the lead, so PG falls a few millivolts early.
 PG never rose early.
 
-On the drawn (extracted) pg_comp PG falls much later on a harvested sag. In an attempt with the lead
-raised to 180 fF for the extracted node, pg_fall (``signoff sim`` of this revision, rect_core, bias, vref
-and pg_comp extracted) found VOUT 191 mV (tt), 269 mV (ss_cold) and 150 mV (ff_hot) below the trimmed
-falling trip when PG fell, against the -50 mV of pg_fall_margin, and a block run at 20 mV/us on the
-extraction at tt gave 8.4 us of delay. With the 120 fF lead of this revision PG fell at 0.885 V at tt,
-216 mV below the trip and about where the brown-out detector fires. The cause is not traced, so the table
+On the drawn (extracted) pg_comp PG falls much later on a harvested sag. pg_fall in the ``.ci/run`` of
+revision a6f9faf (rect_core, bias, vref and pg_comp extracted, 120 fF lead) found VOUT 216 mV (tt), 269 mV
+(ss_cold) and 170 mV (ff_hot) below the trimmed falling trip when PG fell, against the -50 mV of
+pg_fall_margin, about where the brown-out detector fires. A lead raised to 180 fF for the extracted node
+gave 191, 269 and 150 mV (``signoff sim``), and a block run at 20 mV/us on the extraction at tt still put PG
+8.4 us late. The cause is not traced, so the table
 above holds for the schematic pg_comp only, and the row stands open in ``signoff/pending``.
 
 Limiter stability and storage capacitance

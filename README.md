@@ -84,7 +84,7 @@ divider, limiter and cstore schematic unless a row says otherwise):
 | rect_m10 (drift from 1.2247 V) | 1.41 / 5.19 mV/µs at tt / ss_cold; ff_hot 34.9 mV below the hold (out of reach) | rect_m10, same run |
 | dead start at -14 dBm, tt (pg_comp schematic) | VOUT at the trip after 56,850 cycles, PG after 94,275 cycles at VOUT 1.582 V, PG/VOUT 0.9997; at most 0.066 before the trip | `make dead-start` |
 | recovery after a harvested sag, tt | PG low until the trip and ready, then PG rises | `make pg-rearm` |
-| pg_fall_margin (≥ -50 mV) | -216 mV at tt on the drawn pg_comp (-18 / -23 / -49 mV on the schematic) | pg_fall |
+| pg_fall_margin (≥ -50 mV) | -216 / -269 / -170 mV on the drawn pg_comp (-18 / -23 / -49 mV on the schematic, in the comparator's own runs) | pg_fall, .ci/run of revision a6f9faf |
 | dead_peak (≤ 1.95 V) | 2.132 V at tt, 2.040 V at ff_hot once VREF and the clamp have settled; ss_cold not run to its end | `make dead-peak` |
 | sag_pg_low (≤ 0.1), ss_cold | 0.998 after the sag to 0.3 V on the drawn pg_comp (open) | pg_sag |
 | whole (PG/VOUT ≥ 0.9) | 0.990 at every corner, PG after 10,714 / 22,134 / 10,015 cycles | whole, .ci/run of revision a6f9faf |
