@@ -11,6 +11,7 @@ from bukwell import measure, spice, trim  # noqa: E402
 FREQUENCY = 915e6
 PERIOD = 1 / FREQUENCY
 RAMP_RATE = 20.0  # V/s, slow enough that comparator delay moves a trip by well under 1 mV
+RAMP_START = 300e-6  # s at the ramp's first level after a dead start, past the slowest ready sequence
 HOLD_CYCLES = 3000
 WINDOW = 200
 
@@ -31,16 +32,17 @@ def trim_params(code):
 # MONITOR RAMPS
 
 def ramp(setting, code, start, peak, end, tag, temp=None):
-    """Rising (and, if end < peak, falling) trip of PG on a slow VOUT ramp."""
-    t1 = (peak - start) / RAMP_RATE
+    """Rising (and, if end < peak, falling) trip of PG on a slow VOUT ramp that follows a dead start."""
+    t0 = RAMP_START
+    t1 = t0 + (peak - start) / RAMP_RATE
     t2 = t1 + max(peak - end, 0.01) / RAMP_RATE
-    params = dict(trim_params(code), v0=start, v1=peak, v2=end, t1=t1, t2=t2)
+    params = dict(trim_params(code), v0=start, v1=peak, v2=end, t0=t0, t1=t1, t2=t2)
     data, _ = spice.run(setting, "pg_ramp", tag, params, temp, outputs=["ramp.txt"])
     wave = data["ramp.txt"]
     t, vout, pg = wave["time"], wave["v(vout)"], wave["v(pg)"]
-    up = t <= t1
+    up, down = (t >= t0) & (t <= t1), t > t1
     rise = measure.trip_voltage(t[up], vout[up], pg[up], "rise")
-    fall = measure.trip_voltage(t[~up], vout[~up], pg[~up], "fall") if end < peak else None
+    fall = measure.trip_voltage(t[down], vout[down], pg[down], "fall") if end < peak else None
     return rise, fall
 
 

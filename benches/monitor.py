@@ -11,14 +11,30 @@ SAG_LEVELS = (0.3, 0.5, 0.7, 0.92, 0.97)
 FALL_RATES = (1, 5, 20, 50)  # mV/us
 FALL_CYCLES = 40000  # a cap: without RF the run stops once VOUT is at 0.70 V, about 30,000 cycles at tt
 REARM_CYCLES = 150000  # a cap: the run stops once PG rises after the RF returns
+DEAD_HOLD_V = 1.30  # above every trimmed rising trip that the specification allows
 
 
 def pg_trim(setting):
     untrimmed, code = production_code(setting)
+    pg_from_dead(setting, code)
     rise, fall = corner_trips(setting, code, untrimmed)
     figure("rise_v", rise)
     figure("fall_v", fall)
     figure("hyst_mv", 1e3 * (rise - fall))
+
+
+def pg_from_dead(setting, code):
+    """The trimmed part from dead nodes: VOUT rises to DEAD_HOLD_V and is held; PG over VOUT at the end."""
+    data, _ = spice.run(setting, "pg_dead", "dead", dict(trim_params(code), vhold=DEAD_HOLD_V), outputs=["dead.txt"])
+    wave = data["dead.txt"]
+    t, vout, pg, ready = wave["time"], wave["v(vout)"], wave["v(pg)"], wave["v(xmon.xpg.ready)"]
+    _, _, risen, end = measure.dead_start(t, vout, pg, DEAD_HOLD_V - 0.01)
+    if risen is not None:
+        figure("dead_pg_us", 1e6 * risen)
+    armed = (vout > measure.DEAD_FLOOR) & (ready >= 0.9 * vout)
+    if np.any(armed):
+        figure("dead_ready_us", 1e6 * float(t[np.argmax(armed)]))
+    figure("dead_pg_frac", end)
 
 
 def trim_temperature(setting):

@@ -10,11 +10,12 @@ Power-good threshold ramp, monitor alone
 .include trim_pins.spice
 
 .param b0=0 b1=0 b2=0 b3=1
-.param v0=1.06 v1=1.36 v2=1.06 t1=10m t2=20m
+.param v0=1.06 v1=1.36 v2=1.06 t0=300u t1=10m t2=20m
 
 * SUPPLY RAMP
-* The storage is driven through 100 Ohm, so cstore still loads the source.
-vramp src 0 pwl(0 {v0} {t1} {v1} {t2} {v2})
+* The storage is driven through 100 Ohm, so cstore still loads the source. VOUT rises from 0 V in 50 us
+* and waits at v0 until t0, so the bias, the VREF fast start and the ready chain start from dead nodes.
+vramp src 0 pwl(0 0 50u {v0} {t0} {v0} {t1} {v1} {t2} {v2})
 rsrc src vout 100
 
 * TRIM PINS
@@ -23,16 +24,9 @@ xtrim vout trim0 trim1 trim2 trim3 trim_pins b0={b0} b1={b1} b2={b2} b3={b3}
 xmon vout 0 pg trim0 trim1 trim2 trim3 monitor
 cpg pg 0 20f
 
-* PRESETS
-* The ramp starts below the trip, so the comparator starts in its low state.
-.ic v(pg)=0 v(xmon.xpg.above)=0 v(xmon.xpg.tap_drain)={v0}
-* The part has been running, so its ready chain starts settled.
-.ic v(xmon.xpg.stretch)={v0} v(xmon.xpg.settle)={v0} v(xmon.xpg.delay)={v0}
-
-* ngspice-45 segfaults on .ic with pg_comp unless every node has a shunt to ground.
-.option rshunt=1e12 klu
+.option klu
 .save v(vout) v(pg)
-.tran 5u {t2}
+.tran 5u {t2} uic
 
 .control
 run
