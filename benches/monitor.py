@@ -27,13 +27,10 @@ def pg_from_dead(setting, code):
     """The trimmed part from dead nodes: VOUT rises to DEAD_HOLD_V and is held; PG over VOUT at the end."""
     data, _ = spice.run(setting, "pg_dead", "dead", dict(trim_params(code), vhold=DEAD_HOLD_V), outputs=["dead.txt"])
     wave = data["dead.txt"]
-    t, vout, pg, ready = wave["time"], wave["v(vout)"], wave["v(pg)"], wave["v(xmon.xpg.ready)"]
+    t, vout, pg = wave["time"], wave["v(vout)"], wave["v(pg)"]
     _, _, risen, end = measure.dead_start(t, vout, pg, DEAD_HOLD_V - 0.01)
     if risen is not None:
         figure("dead_pg_us", 1e6 * risen)
-    armed = (vout > measure.DEAD_FLOOR) & (ready >= 0.9 * vout)
-    if np.any(armed):
-        figure("dead_ready_us", 1e6 * float(t[np.argmax(armed)]))
     figure("dead_pg_frac", end)
 
 

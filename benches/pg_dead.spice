@@ -25,13 +25,13 @@ xmon vout 0 pg trim0 trim1 trim2 trim3 monitor
 cpg pg 0 20f
 
 .option klu
-.save v(vout) v(pg) v(xmon.xpg.ready)
+.save v(vout) v(pg)
 .tran 1u {edge+hold} uic
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata dead.txt v(vout) v(pg) v(xmon.xpg.ready)
+wrdata dead.txt v(vout) v(pg)
 .endc
 .end

@@ -128,8 +128,10 @@ XCLEAR above waiting gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 * VREF FAST START
 * A buffer drives VREF onto its unfiltered copy while boosting is high. The reference side has three
 * units against one on the copy and the boost mirror four, so it sources up to 120 nA far below the
-* copy and settles about 10 mV above it. The copy-side current, against sinks of three units and of
-* one, tells whether VREF is more than about 21 mV below the copy (behind) or 30 mV above it (level low).
+* copy and settles about 10 mV above it. The copy-side current, against sinks of six units and, doubled,
+* of one, tells whether VREF is more than about 75 mV below the copy (behind) or 55 mV above it (level
+* low). Both lie a current ratio of three or more from the balance, which the mismatch and DIBL of the
+* w = 1 um mirror units at ss_cold do not close.
 XFSC fs_diode vcopy fs_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, 4 um2 for matching
 XFSR0 fs_boost vref fs_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit, matches FSC
 XFSR1 fs_boost vref fs_tail gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit
@@ -147,8 +149,12 @@ XFSOFF fs_diode boosting vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12
 XFSSENSE behind fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the copy-side current
 XFSSINK0 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 XFSSINK1 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
-XFSSINK2 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, three of the eight in the tail
-XFSSENSEL level fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the copy-side current
+XFSSINK2 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XFSSINK3 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XFSSINK4 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XFSSINK5 behind icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, six of the eight in the tail
+XFSSENSEL0 level fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the copy-side current
+XFSSENSEL1 level fs_diode vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit
 XFSSINKL level icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, one of the eight in the tail
 
 * READY TIMER
@@ -192,7 +198,7 @@ XGAINF above ff_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.
 * BIAS LOSS
 * unbiased goes high while the bias is off: XCUNB lifts it on a fast rise, LEAK on a slow collapse.
 XSINKU unbiased icmp gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, holds unbiased low
-XLEAK unbiased vout vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off; its leakage lifts unbiased once SINKU stops, far below 3.75 nA
+XLEAK unbiased vout vout vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off; its leakage lifts unbiased once SINKU stops, and stays at 0.8 nA at fs and 70 C
 XCUNB unbiased vout sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts unbiased on a fast rise before SINKU has current
 
 * BROWN-OUT COMPARATOR

@@ -18,7 +18,9 @@ shunt that clamps VOUT below 1.95 V.
 
 The copy settles within microseconds of the bias, while VREF alone would charge its filter from 15 nA. At
 start a buffer in pg_comp therefore drives VREF onto vcopy with up to 120 nA until the two agree, and the
-ready signal that releases PG waits for that agreement (see PG in the pin table). A brown-out comparator
+ready signal that releases PG waits for that agreement (see PG in the pin table). The buffer settles VREF
+about 10 mV above vcopy, and VREF counts as agreeing while it lies between about 75 mV below and 55 mV
+above vcopy, so mirror mismatch cannot hold the balance outside that window. A brown-out comparator
 compares sub-tap t0 with vcopy and drops ready when VOUT sags, so every recovery runs the same sequence
 again.
 

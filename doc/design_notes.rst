@@ -340,9 +340,9 @@ Ready on a settled reference
 The 3.2 pF ready delay (320 us at tt, 504 us at ss_cold) is replaced. A buffer drives VREF onto its
 unfiltered copy (vcopy) while the signal boosting is high. Its input pair has three reference units
 against one copy unit and its boost mirror four units, so it sources up to 120 nA while VREF is far
-below the copy and settles about 10 mV above it. The copy-side current is compared with three and with
-one mirror unit, which tells whether VREF is more than about 21 mV below the copy (behind) or 30 mV above
-it. A small timer capacitor (settle, 60 fF) charges while VREF agrees and is emptied while VREF is behind,
+below the copy and settles about 10 mV above it. The copy-side current is compared with six mirror units,
+and twice that current with one unit, which tells whether VREF is more than about 75 mV below the copy
+(behind) or 55 mV above it. A small timer capacitor (settle, 60 fF) charges while VREF agrees and is emptied while VREF is behind,
 the bias is off or the brown-out stretch runs. Once it trips, boosting falls and the buffer stops, which
 also holds behind low, so the state latches. A second timer (0.2 pF) then lets VREF relax to its own
 level before ready asserts. The agreement is tested while the buffer forces VREF onto the copy, so the
@@ -364,8 +364,30 @@ Failures met on the way:
   rose 10 mV below the rising trip (pg_sag, sag_pg_low 1.01). settle was raised from 18 to 60 fF, so the
   buffer runs about 15 us.
 - **Operating point.** At ss_cold the operating point of pg_sag failed and left the stretch node at
-  0.44 V, so ready restarted from t = 0 and PG was low when the sag began. The monitor decks now preset
-  stretch, settle and delay with the comparator.
+  0.44 V, so ready restarted from t = 0 and PG was low when the sag began. pg_sag, pg_range, iq and the
+  harvester holds preset stretch, settle and delay with the comparator. The ramps of pg_trim and
+  trim_range start every node at 0 V instead (next item).
+- **Lock-up at ss_cold.** With three behind sinks and one level sink, 2 of 30 samples at ss_cold never
+  raised PG from dead nodes (samples 16 and 20 of pg_trim; 3 of 40 seeds in a scratch dead start of
+  the monitor at 1.30 V with bias, vref and pg_comp extracted). The benches had not shown it because
+  every monitor ramp preset the ready chain. Ammeters in the scratch deck at ss_cold showed why. At the
+  buffer's balance the copy-side current is a fifth of the tail, nominally 0.53 of the three sinks, but
+  the three w = 1 um sinks at about 0.4 V carried only 2.0 to 2.7 times the single unit at 1.26 V (DIBL
+  and mismatch), and the tail 8.1 to 10.9 units. The sense current then equalled the sinks (0.98 to
+  1.03), behind sat at 0.42 to 0.65 V, and XBEHIND drained what XCHSETTLE delivered. Nothing
+  regenerated. When settle reached KILLN's threshold, boosting dipped (1.13 V in sample 16), XFSPASS
+  let VREF relax toward its own lower level, and behind rose and emptied settle again. behind now has six
+  sinks and level two sense units, so each threshold lies a current ratio of three or more from the
+  balance. In the same scratch dead start behind stays below 20 mV while settle charges, and ready asserts on
+  every seed: 100 at ss and 0 C, 40 at ss and 70 C, 60 at tt, 60 at ff and 70 C, and 20 at fs and
+  70 C. The slowest takes 232 us, at ss and 0 C. ``signoff sim`` of pg_trim (30 samples a corner, bias,
+  vref and pg_comp extracted) failed samples 16 and 20 at ss_cold before the change. After it, every
+  sample at every corner raises PG from dead nodes (dead_pg at least 0.9999, PG 83 to 252 us after
+  VOUT starts), and the trimmed rises lie between 1.174 and 1.213 V with 91.7 to 120.8 mV of hysteresis.
+- **Bias-loss detector at fs and 70 C.** The nominal part also never became ready at fs, 70 C (1.30 and
+  1.95 V). There unbiased stayed at 1.19 V because XLEAK, then w = 1, l = 1 um, leaked 5.0 nA against the
+  5.0 nA of XSINKU, and the fast lvt PMOS of fs leaks 7 nA at w = 1, l = 1 um and 70 C, against 2 nA at ff.
+  XLEAK is now w = 0.42, l = 2 um (0.8 nA there). Ready asserts at fs and sf, 0 and 70 C, at 1.30 and 1.95 V.
 
 Mismatch of VREF against its copy (operating point, 60 fixed seeds, scratch deck of bias and vref) is
 14 mV sigma at every corner, from 6.8 % sigma between the w = 2, l = 8 um mirror legs XMP3 and XMP6 and
@@ -516,7 +538,7 @@ ff_hot while VREF spreads by this much. A reference with less process spread wou
   (``model/bukwell/trim.py``). trim_range, schematic divider: tt 405.3 mV span and 27.80 mV largest step,
   ss_cold 417.2 mV and 27.90 mV, ff_hot 390.1 mV and 27.00 mV. Everything holds but the span at ff_hot.
 
-With the final pg_comp (its ramps now start the ready chain settled) trim_range on the schematic divider
+With the pg_comp of that revision (its ramps then started the ready chain settled) trim_range on the schematic divider
 gives tt 403.8 mV and 27.61 mV, ss_cold 415.5 mV and 27.92 mV, ff_hot 388.6 mV and 26.83 mV
 (``signoff sim signoff/blocks.toml trim_range``, bias, vref and pg_comp drawn). One run at ss_cold before
 that preset read a step of 32.8 mV (code 10 to 11), from a ready chain left halfway by the operating point.

@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before design work by reviewers who worked concrete cases through it by hand.
 A second reading of the plan and the specification added cases S1 to S5, and the review of the first build
-added T1 to T14, and the review of the whole build U1 to U10 and V1. Each finding below names the case
+added T1 to T14, and the review of the whole build U1 to U10, V1 and V2. Each finding below names the case
 that fails, its severity, what we changed and the test or run that now covers it. Figures for these runs are
 in the README's results table and in ``doc/design_notes.rst``.
 
@@ -332,6 +332,12 @@ in the README's results table and in ``doc/design_notes.rst``.
        from the bias within microseconds, so a low VREF never agrees with it.
      - ``dead_start`` (PG never above 0.1 of VOUT before the trimmed rising trip), ``pg_sag`` and
        ``pg_range`` at every corner.
+   * - V2
+     - From dead nodes at ss_cold, 2 of 30 samples never raised PG: the fast start's behind detector
+       balanced at its threshold.
+     - high
+     - Six behind sinks, two level sense units; XLEAK w = 0.42, l = 2 um.
+     - Row dead_pg; the pg_trim ramps start dead.
    * - Minor
      - The README gave two core areas, R3 and the limiter table in the notes were stale, iq at ff_hot read
        the shunt (7.6 mA above the clamp), the block benches loaded icmp with one nfet_01v8,
