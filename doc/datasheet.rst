@@ -785,20 +785,20 @@ The rising threshold is trimmed once in production, at 27 C:
 .. code-block:: text
 
    $ model/trim_code.py 1.2154
-   code 7  TRIM[3:0] 0111  trimmed rise 1.1888 V at 27 C
+   code 7  TRIM[3:0] 0111  trimmed rise 1.1884 V at 27 C
 
 The command needs only Python 3.11 or later and runs from any folder. The threshold is given in volts or
 with its unit (``1.2154``, ``1.2154V``, ``1215.4mV`` and ``1215.4 mV`` are the same part). Every
 input-referred error scales with the tap fraction, so the trimmed rise of code c is the untrimmed rise times
 T(c) / T(8), where T(c) is the nominal rise of code c in the table below. The command picks the code whose
-predicted rise lies nearest 1.200 V, the lower code on a tie. An untrimmed threshold from 1.0012 V to
-1.5024 V gets a code within 1.16 V to 1.24 V. A part outside that range is refused with a message on
+predicted rise lies nearest 1.200 V, the lower code on a tie. An untrimmed threshold from 1.0030 V to
+1.5078 V gets a code within 1.16 V to 1.24 V. A part outside that range is refused with a message on
 stderr, no code and exit status 1:
 
 .. code-block:: text
 
    $ model/trim_code.py 1.6
-   trim_code: untrimmed threshold 1.6 V is out of the trim range, the best code gives 1.32051 V, outside 1.16 to 1.24 V
+   trim_code: untrimmed threshold 1.6 V is out of the trim range, the best code gives 1.31574 V, outside 1.16 to 1.24 V
 
 The pg_trim bench applies the same rule to every mismatch sample, and the trimmed rows of the electrical
 characteristics come from it.
@@ -813,61 +813,60 @@ The divider's sub-taps set the nominal rising thresholds (``NOMINAL_V`` in ``mod
      - Nominal rise (V)
    * - 0
      - 0000
-     - 1.00164
+     - 0.99802
    * - 1
      - 0001
-     - 1.02824
+     - 1.02496
    * - 2
      - 0010
-     - 1.05484
+     - 1.05182
    * - 3
      - 0011
-     - 1.08124
+     - 1.07876
    * - 4
      - 0100
-     - 1.10774
+     - 1.10570
    * - 5
      - 0101
-     - 1.13414
+     - 1.13273
    * - 6
      - 0110
-     - 1.16054
+     - 1.15966
    * - 7
      - 0111
-     - 1.18704
+     - 1.18670
    * - 8
      - 1000
      - 1.21364
    * - 9
      - 1001
-     - 1.24044
+     - 1.24069
    * - 10
      - 1010
-     - 1.26774
+     - 1.26793
    * - 11
      - 1011
-     - 1.29574
+     - 1.29513
    * - 12
      - 1100
-     - 1.32374
+     - 1.32237
    * - 13
      - 1101
-     - 1.35154
+     - 1.34953
    * - 14
      - 1110
-     - 1.37894
+     - 1.37660
    * - 15
      - 1111
-     - 1.40614
+     - 1.40375
 
-The steps are 26.4 mV to 26.6 mV up to code 8 and 26.8 mV to 28.0 mV above it. The whole trip scale
-follows VREF, and at ss_cold it grows by up to 5 % below code 8 as VOUT nears 1 V, while at tt and ff_hot it
-holds within 1 %. Each step is therefore chosen from its measured ratio at ss_cold and tt so that it lands
-near 27.8 mV on the worse of the two, which narrows the steps below code 8 and widens those above it
+The steps are 26.86 mV to 27.24 mV. The whole trip scale follows VREF. Measured on ramps that start from
+dead nodes, each step at ss_cold is 1.9 % to 3.3 % above its nominal and at tt 0.5 % to 0.9 % below it, so
+each step is chosen from its measured ratio at ss_cold and tt to land at 27.75 mV on the worse of the two
 (``doc/design_notes.rst``, Trim at every corner).
 
 A ``signoff sim`` of trim_range in this revision, on the schematic divider with bias, vref and pg_comp
-extracted, gives:
+extracted and every ramp started from dead nodes, gives:
 
 .. list-table::
    :header-rows: 1
@@ -876,18 +875,18 @@ extracted, gives:
      - Span, code 15 rise minus code 0 rise (mV)
      - Largest step between adjacent codes (mV)
    * - tt
-     - 403.8
-     - 27.61
+     - 403.5
+     - 27.10
    * - ss_cold
-     - 415.5
-     - 27.92
+     - 416.3
+     - 27.87
    * - ff_hot
-     - 388.6
-     - 26.83
+     - 388.2
+     - 26.08
 
 The span at ff_hot misses the 400 mV that trim_span_drawn (``signoff/blocks.toml``) asks at every corner,
 and the row stands in ``signoff/pending`` with its analysis. VREF, and with it the trip scale, spreads with
-process, so with every step at ss_cold at 28 mV no table of 16 codes spans more than 392.9 mV at ff_hot. A reference with less process spread would cure it.
+process, so with every step at ss_cold at 28 mV no table of 16 codes spans more than 391.7 mV at ff_hot. A reference with less process spread would cure it.
 
 Start-up from a dead tag
 ------------------------

@@ -522,18 +522,19 @@ schematic divider, before this change), the uniform table of 27.33 mV steps gave
 The whole trip scale follows VREF, which moves with process: an operating point of bias and vref at
 1.3 V gives 0.7007 V at tt, 0.7263 V at ss_cold and 0.6774 V at ff_hot. The I R part of VREF is PTAT
 (0.145, 0.132 and 0.166 V), so the spread is the diode's threshold, about +-20 mV of process on top of its
-drift with temperature. At ss_cold the steps also grow by up to 5 % below code 8, as VOUT nears 1 V.
+drift with temperature. Measured on ramps that start from dead nodes, each step at ss_cold is 1.9 to
+3.3 % above its nominal, at tt 0.5 to 0.9 % below it, and at ff_hot 4.0 to 4.6 % below it.
 
-Any table of 16 codes is bound by these ratios. The span at ff_hot is the sum of the nominal steps scaled by
-about 0.966, and each step at ss_cold is its nominal scaled by 0.98 to 1.054. With every ss_cold step at
-exactly 28 mV, the ff_hot span reaches at most 392.9 mV, so span and step cannot both hold at ss_cold and
-ff_hot while VREF spreads by this much. A reference with less process spread would be the cure.
+Any table of 16 codes is bound by these ratios. Each ff_hot step is 0.926 to 0.940 of the same step at
+ss_cold, so with every ss_cold step at exactly 28 mV the ff_hot span reaches at most 391.7 mV, and span and
+step cannot both hold at ss_cold and ff_hot while VREF spreads by this much. A reference with less process
+spread would be the cure.
 
 - **Attempt 1 (the first table).** Uniform 27.33 mV steps: met at tt, step 28.81 mV at ss_cold, span
   395.4 mV at ff_hot.
 - **Uniform steps of 26 mV for a span of 430 mV.** Not built: 16 codes with steps of 26 mV span 390 mV,
   and a span of 430 mV needs an average step of 28.7 mV, so no table has both.
-- **Attempt 2 (the present table).** Steps narrowed below code 8 and widened above it, each chosen from the
+- **Attempt 2.** Steps narrowed below code 8 and widened above it, each chosen from the
   measured ratio at ss_cold and tt so that it lands at 27.8 mV on the worse of the two
   (``model/bukwell/trim.py``). trim_range, schematic divider: tt 405.3 mV span and 27.80 mV largest step,
   ss_cold 417.2 mV and 27.90 mV, ff_hot 390.1 mV and 27.00 mV. Everything holds but the span at ff_hot.
@@ -542,6 +543,17 @@ With the pg_comp of that revision (its ramps then started the ready chain settle
 gives tt 403.8 mV and 27.61 mV, ss_cold 415.5 mV and 27.92 mV, ff_hot 388.6 mV and 26.83 mV
 (``signoff sim signoff/blocks.toml trim_range``, bias, vref and pg_comp drawn). One run at ss_cold before
 that preset read a step of 32.8 mV (code 10 to 11), from a ready chain left halfway by the operating point.
+
+- **Attempt 3 (the present table).** Once trim_range started from dead nodes, the step from code 10 to 11
+  at ss_cold read 28.57 mV on the table of attempt 2 (the first ``.ci/run`` of the fast-start repair). The
+  preset decks had carried ``.option rshunt=1e12`` against an ngspice crash on ``.ic``. At ss_cold the
+  trim tree's switches are both off at the upper codes, so the tree nodes are GOhm nodes, and 1 TOhm on
+  each pulled the selected tap 6.6 mV below its sub-tap. With the option added to the dead-start deck the
+  code 10 and 11 trips return to the preset values (1.3095 and 1.3372 V against 1.3032 and 1.3318 V), so
+  attempt 2 had been tuned on that load. The steps are now chosen from the dead-start ratios to land at
+  27.75 mV on the worse of ss_cold and tt. trim_range (``signoff sim signoff/blocks.toml trim_range``,
+  schematic divider, bias, vref and pg_comp drawn) gives tt 403.5 mV span and 27.10 mV largest step,
+  ss_cold 416.3 mV and 27.87 mV, ff_hot 388.2 mV and 26.08 mV. Everything holds but the span at ff_hot.
 
 Limiter
 -------

@@ -303,9 +303,10 @@ in the README's results table and in ``doc/design_notes.rst``.
      - trim_step was 28.81 mV at ss_cold and trim_span 395.4 mV at ff_hot, unseen because both rows were
        judged at tt.
      - medium
-     - The trim table has narrower steps below code 8 and wider above (``model/bukwell/trim.py``). The trip
-       scale follows VREF's process spread (0.677 to 0.726 V), which bounds any 16-code table: with every
-       ss_cold step at 28 mV the ff_hot span is at most 392.9 mV. The span at ff_hot stays listed.
+     - Each step of the trim table is chosen from its measured ratio at ss_cold and tt
+       (``model/bukwell/trim.py``). The trip scale follows VREF's process spread (0.677 to 0.726 V), which
+       bounds any 16-code table: with every ss_cold step at 28 mV the ff_hot span is at most 391.7 mV. The
+       span at ff_hot stays listed.
      - trim_range at every corner in ``signoff/blocks.toml`` (trim_span_drawn, trim_step_drawn).
    * - U9
      - With the RF removed from a settled -14 dBm harvester, PG fell 11 us late, 210 mV below the falling

@@ -29,8 +29,8 @@ def test_ripple_needs_a_capacitor():
 
 def test_trip_relation():
     assert harvester.trip(1.25, trim.UNTRIMMED) == pytest.approx(1.25)
-    assert harvester.trip(1.25, 0) == pytest.approx(1.25 * 1.00164 / 1.21364)
-    assert harvester.trip(1.25, 15) == pytest.approx(1.25 * 1.40614 / 1.21364)
+    assert harvester.trip(1.25, 0) == pytest.approx(1.25 * 0.99802 / 1.21364)
+    assert harvester.trip(1.25, 15) == pytest.approx(1.25 * 1.40375 / 1.21364)
     assert harvester.trip(1.25, 9) > harvester.trip(1.25, 8) > harvester.trip(1.25, 7)
 
 

@@ -23,7 +23,7 @@ def test_low_threshold_takes_higher_code():
 
 def test_prediction_scales_with_tap_ratio():
     assert trim.predicted(1.3, 8) == pytest.approx(1.3)
-    assert trim.predicted(1.3, 0) == pytest.approx(1.3 * 1.00164 / 1.21364)
+    assert trim.predicted(1.3, 0) == pytest.approx(1.3 * 0.99802 / 1.21364)
     assert trim.predicted(1.3, 15) > trim.predicted(1.3, 14)
 
 
@@ -35,8 +35,8 @@ def test_known_codes():
 
 def test_steps_under_the_limit_and_span_over_it():
     assert 0.0263 < min(high - low for low, high in zip(trim.NOMINAL_V, trim.NOMINAL_V[1:]))
-    assert trim.largest_step() == pytest.approx(0.028)
-    assert trim.nominal(15) - trim.nominal(0) == pytest.approx(0.4045)
+    assert trim.largest_step() == pytest.approx(0.02724)
+    assert trim.nominal(15) - trim.nominal(0) == pytest.approx(0.40573)
 
 
 def test_bits_order():

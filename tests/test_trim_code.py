@@ -9,8 +9,8 @@ SCRIPT = os.path.join(os.path.dirname(__file__), "..", "model", "trim_code.py")
 RESULT = re.compile(r"code (\d+)  TRIM\[3:0\] ([01]{4})  trimmed rise (\d\.\d{4}) V at 27 C\n")
 
 # nominal rising thresholds, typed from the rule's table
-NOMINAL = (1.00164, 1.02824, 1.05484, 1.08124, 1.10774, 1.13414, 1.16054, 1.18704,
-           1.21364, 1.24044, 1.26774, 1.29574, 1.32374, 1.35154, 1.37894, 1.40614)
+NOMINAL = (0.99802, 1.02496, 1.05182, 1.07876, 1.10570, 1.13273, 1.15966, 1.18670,
+           1.21364, 1.24069, 1.26793, 1.29513, 1.32237, 1.34953, 1.37660, 1.40375)
 NOMINAL_0, NOMINAL_8, NOMINAL_15 = NOMINAL[0], NOMINAL[8], NOMINAL[15]
 
 
@@ -27,19 +27,19 @@ def trimmed(value):
 
 
 def test_nominal_part_takes_nearest_code():
-    # code 7 gives 1.1870 V (13.0 mV low), code 8 keeps 1.2136 V (13.6 mV high)
-    assert trimmed("1.21364") == (7, "0111", 1.187)
+    # code 7 gives 1.1867 V (13.3 mV low), code 8 keeps 1.2136 V (13.6 mV high)
+    assert trimmed("1.21364") == (7, "0111", 1.1867)
     assert trimmed("1.2") == (8, "1000", 1.2)
 
 
 def test_high_part_takes_lower_code():
-    # 5 % high wants a nominal of 1.2 / 1.05 = 1.1429 V, nearest code 5 (1.1341 V, 6 gives 1.1605 V)
-    assert trimmed(f"{1.05 * NOMINAL_8:.6f}") == (5, "0101", 1.1908)
+    # 5 % high wants a nominal of 1.2 / 1.05 = 1.1429 V, nearest code 5 (1.1327 V, 6 gives 1.1597 V)
+    assert trimmed(f"{1.05 * NOMINAL_8:.6f}") == (5, "0101", 1.1894)
 
 
 def test_low_part_takes_higher_code():
-    # 5 % low wants 1.2 / 0.95 = 1.2632 V, nearest code 10 (1.2677 V, 9 gives 1.2404 V)
-    assert trimmed(f"{0.95 * NOMINAL_8:.6f}") == (10, "1010", 1.2044)
+    # 5 % low wants 1.2 / 0.95 = 1.2632 V, nearest code 10 (1.2679 V, 9 gives 1.2407 V)
+    assert trimmed(f"{0.95 * NOMINAL_8:.6f}") == (10, "1010", 1.2045)
 
 
 @pytest.mark.parametrize("code, bits", [(1, "0001"), (11, "1011"), (14, "1110")])
@@ -51,7 +51,7 @@ def test_bits_run_trim3_first(code, bits):
 
 @pytest.mark.parametrize("value", ["1.2154V", "1215.4mV", "1215.4 mV"])
 def test_units_agree(value):
-    assert run(value).stdout == run("1.2154").stdout == "code 7  TRIM[3:0] 0111  trimmed rise 1.1888 V at 27 C\n"
+    assert run(value).stdout == run("1.2154").stdout == "code 7  TRIM[3:0] 0111  trimmed rise 1.1884 V at 27 C\n"
 
 
 def test_units_as_second_word():
@@ -59,16 +59,16 @@ def test_units_as_second_word():
 
 
 def test_trim_range_edges():
-    # code 15 reaches 1.16 V from 1.16 * 1.21364 / 1.40614 = 1.00120 V, code 0 reaches 1.24 V from 1.50245 V
-    assert 1.16 * NOMINAL_8 / NOMINAL_15 == pytest.approx(1.00120, abs=1e-5)
-    assert 1.24 * NOMINAL_8 / NOMINAL_0 == pytest.approx(1.50245, abs=1e-5)
-    assert trimmed("1.0012")[:2] == (15, "1111")
-    assert trimmed("1.5024")[:2] == (0, "0000")
+    # code 15 reaches 1.16 V from 1.16 * 1.21364 / 1.40375 = 1.00290 V, code 0 reaches 1.24 V from 1.50790 V
+    assert 1.16 * NOMINAL_8 / NOMINAL_15 == pytest.approx(1.00290, abs=1e-5)
+    assert 1.24 * NOMINAL_8 / NOMINAL_0 == pytest.approx(1.50790, abs=1e-5)
+    assert trimmed("1.0030")[:2] == (15, "1111")
+    assert trimmed("1.5078")[:2] == (0, "0000")
 
 
 @pytest.mark.parametrize("arguments", [
     (), ("1.2", "1.3"), ("",), ("abc",), ("1.2.3",), ("nan",), ("inf",), ("-1.2",), ("0",),
-    ("0.4",), ("2.6",), ("1.0011",), ("1.5025",), ("0.6",), ("1.6",), ("1.2V", "mV"), ("1.2kV",),
+    ("0.4",), ("2.6",), ("1.0028",), ("1.5080",), ("0.6",), ("1.6",), ("1.2V", "mV"), ("1.2kV",),
 ])
 def test_bad_input_fails(arguments):
     result = run(*arguments)
@@ -77,7 +77,7 @@ def test_bad_input_fails(arguments):
     assert result.stderr.startswith("trim_code: ") and result.stderr.count("\n") == 1
 
 
-@pytest.mark.parametrize("value", ["1.0011", "1.5025", "0.6"])
+@pytest.mark.parametrize("value", ["1.0028", "1.5080", "0.6"])
 def test_out_of_trim_range_says_so(value):
     assert "out of the trim range" in run(value).stderr
 

@@ -2,11 +2,11 @@
 
 import math
 
-# Nominal rising thresholds of codes 0 to 15 (V). The steps are narrower below code 8 than above it,
-# because at ss_cold the trip scale grows by up to 5 % as VOUT nears 1 V, while at tt and ff_hot it holds
-# within 1 %. The table keeps every step at ss_cold and tt under 28 mV with the span at tt above 400 mV.
-NOMINAL_V = (1.00164, 1.02824, 1.05484, 1.08124, 1.10774, 1.13414, 1.16054, 1.18704,
-             1.21364, 1.24044, 1.26774, 1.29574, 1.32374, 1.35154, 1.37894, 1.40614)
+# Nominal rising thresholds of codes 0 to 15 (V). Each step is the one that trim_range, started from dead
+# nodes, put at 27.75 mV on the worse of ss_cold and tt, so every step at both stays under 28 mV with the
+# span at tt above 400 mV. At ss_cold the trip scale is 1.9 to 3.3 % above nominal, at tt 0.5 to 0.9 % below.
+NOMINAL_V = (0.99802, 1.02496, 1.05182, 1.07876, 1.10570, 1.13273, 1.15966, 1.18670,
+             1.21364, 1.24069, 1.26793, 1.29513, 1.32237, 1.34953, 1.37660, 1.40375)
 CODES = range(16)
 UNTRIMMED = 8  # TRIM[3:0] = 1000
 TARGET_V = 1.200

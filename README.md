@@ -79,7 +79,7 @@ divider, limiter and cstore schematic unless a row says otherwise):
 | bias, vref, pg_comp | DRC 0 errors (Magic and KLayout), LVS match; areas 16,314, 23,961 and 19,192 µm², wiring 1,171, 297 and 1,459 fF; rect_core 7,355 µm² | `signoff run signoff/blocks.toml` |
 | bias_startup_drawn (≥ 2 nA) | 14.77 / 12.33 / 18.72 nA at tt / ss_cold / ff_hot | bias_start, blocks |
 | trip_drawn, hysteresis_drawn (30 samples, met on the schematic divider) | pending until the divider, limiter and cstore are drawn | pg_trim, blocks |
-| trim_span_drawn, trim_step_drawn (schematic divider) | 403.8 / 415.5 / 388.6 mV and 27.61 / 27.92 / 26.83 mV; the span at ff_hot misses 400 mV | trim_range |
+| trim_span_drawn, trim_step_drawn (schematic divider) | 403.5 / 416.3 / 388.2 mV and 27.10 / 27.87 / 26.08 mV; the span at ff_hot misses 400 mV | `signoff sim signoff/blocks.toml trim_range` |
 | rect_m14 (drift from 1.25 V) | 24.1 / 3.17 / 7.01 mV/µs | rect_m14, in a first .ci/run of this work (revision 8c25268), stopped before its end on a loaded machine |
 | rect_m10 (drift from 1.2247 V) | 1.41 / 5.19 mV/µs at tt / ss_cold; ff_hot 34.9 mV below the hold (out of reach) | rect_m10, same run |
 | dead start at -14 dBm, tt (pg_comp schematic) | VOUT at the trip after 56,850 cycles, PG after 94,275 cycles at VOUT 1.582 V, PG/VOUT 0.9997; at most 0.066 before the trip | `make dead-start` |
@@ -190,13 +190,13 @@ at 27 C. It needs only Python 3.11 or later (no venv) and runs from any folder.
 
 ```
 $ model/trim_code.py 1.2154
-code 7  TRIM[3:0] 0111  trimmed rise 1.1888 V at 27 C
+code 7  TRIM[3:0] 0111  trimmed rise 1.1884 V at 27 C
 ```
 
 The threshold is one decimal number in volts, optionally followed by the unit V or mV, either joined to
 the number or as a second word (`1.2154`, `1.2154V`, `1215.4mV` and `1215.4 mV` are the same part). No
-other unit or exponent is accepted. Codes 15 and 0 bound the trim range, so a threshold from 1.0012 to
-1.5024 V gets a code whose predicted rise lies within pg_rise_trimmed (1.16 to 1.24 V).
+other unit or exponent is accepted. Codes 15 and 0 bound the trim range, so a threshold from 1.0030 to
+1.5078 V gets a code whose predicted rise lies within pg_rise_trimmed (1.16 to 1.24 V).
 
 Every error prints one line on stderr, nothing on stdout, and exits with status 1. A part outside the trim
 range is refused with no code, and a millivolt reading without its unit is rejected as outside any working
@@ -204,7 +204,7 @@ part:
 
 ```
 $ model/trim_code.py 1.6
-trim_code: untrimmed threshold 1.6 V is out of the trim range, the best code gives 1.32051 V, outside 1.16 to 1.24 V
+trim_code: untrimmed threshold 1.6 V is out of the trim range, the best code gives 1.31574 V, outside 1.16 to 1.24 V
 $ model/trim_code.py 1215.4
 trim_code: untrimmed threshold 1215.4 V is outside any working part
 $ model/trim_code.py abc
