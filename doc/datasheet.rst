@@ -137,15 +137,18 @@ The tables below are those of the signoff run that ``.ci/run`` made on a clean c
 (``signoff/bukwell.toml`` and, for core_m14, ``signoff/rect_core.toml``), and every figure comes from the
 bench named in its Run column. In that run the monitor blocks were schematics, bias and vref had no
 unfiltered copy of VREF yet, and pg_comp was the previous design, with a 320 us ready delay in place of the
-VREF buffer and without the tap lead or the fast-fall tail. The tables have not been updated for this
-revision. The figures of this revision's CI run are in the README's results table, and the sections after
-the trim procedure give this revision's own runs of the new behaviour. Typ is the tt corner, and Min and
+VREF buffer and without the tap lead or the fast-fall tail. Rows marked D come instead from the
+``.ci/run`` of revision 2ec5365, whose trip ramps start from dead nodes. The other rows have not been
+updated for this revision. The other figures of this revision's CI run are in the README's results table,
+and the sections after the trim procedure give this revision's own runs of the new behaviour. Typ is the tt corner, and Min and
 Max are taken over tt, ss_cold and ff_hot. Where a row has mismatch, Min and Max span all 90 samples and Typ
 is the mean of the 30 tt samples. A row judged at tt alone gives Typ only. The Source column says where the
 transistors come from:
 
 - E: rect_core from the extraction of its drawn layout, every other cell as its schematic.
 - S: schematic throughout.
+- D: bias, vref and pg_comp from the extraction of their drawn layouts, cstore, divider and limiter as
+  their schematics (this revision).
 - M: the model.
 
 The benches rect_m14, rect_m10, rect_m17, rect_p0, whole and the power steps run the whole harvester from
@@ -304,23 +307,23 @@ output power over the power that the core receives.
      - 1.216
      - V
      - pg_trim
-     - S
+     - D
    * - Hysteresis after trim
      - as above
-     - 71.2
-     - 100.4
-     - 112.2
+     - 85.8
+     - 110.0
+     - 119.9
      - mV
      - pg_trim
-     - S
+     - D
    * - Sigma of the untrimmed rising threshold
      - 30 samples, TRIM[3:0] = 1000, measured at 27 C
-     - 26.9
-     - 27.9
-     - 28.7
+     - 22.0
+     - 22.6
+     - 23.2
      - mV
      - pg_trim
-     - S
+     - D
    * - Trim span, code 15 rise minus code 0 rise
      - tt
      -
@@ -393,11 +396,11 @@ output power over the power that the core receives.
    * - Current of the bias, reference, divider, comparator and limiter
      - VOUT at 1.5 V, tt, averaged over a transient
      -
-     - 237.5
+     - 275.9
      -
      - nA
      - iq
-     - S
+     - D
    * - Bias current after start-up
      - VOUT ramped from 0 V to vdd in 10 ms, no initial conditions
      - 12.5
@@ -441,7 +444,7 @@ output power over the power that the core receives.
 
 The iq bench now powers the monitor from the corner supply but at most 1.5 V, so at ff_hot, whose 1.95 V
 lies above the clamp, it reports the monitor current instead of the shunt's. A ``signoff sim`` of iq in
-this revision with bias, vref and pg_comp extracted (divider, limiter and cstore schematic) gives 428.3 nA
+this revision with bias, vref and pg_comp extracted (divider, limiter and cstore schematic) gives 426.1 nA
 at ff_hot from 1.5 V, above the 400 nA that the specification sets at tt; the iq_1v5 row is judged at tt only.
 
 .. list-table:: Power steps
@@ -619,18 +622,18 @@ electrical characteristics, from the same sign-off run.
    * - pg_rise_trimmed
      - Rising threshold after trim 1.16 V to 1.24 V, every corner with mismatch
      - met
-     - S
+     - D
      - 1.175 V to 1.216 V over 90 samples
    * - pg_hysteresis
      - Hysteresis 60 mV to 160 mV, every corner with mismatch
      - met
-     - S
-     - 71.2 mV to 112.2 mV over 90 samples
+     - D
+     - 85.8 mV to 119.9 mV over 90 samples
    * - pg_untrimmed_sigma
      - Printed. Sigma of the untrimmed rising threshold, measured at 27 C
      - printed
-     - S
-     - 26.9 mV to 28.7 mV
+     - D
+     - 22.0 mV to 23.2 mV
    * - trim_span
      - At least 400 mV from the lowest code to the highest, tt
      - met
@@ -654,8 +657,8 @@ electrical characteristics, from the same sign-off run.
    * - iq_1v5
      - Reference, monitor and limiter current at most 400 nA at 1.5 V, tt
      - met
-     - S
-     - 237.5 nA
+     - D
+     - 275.9 nA
    * - limiter_phase_margin
      - Limiter phase margin at least 45 degrees over its shunt currents and storage capacitors, every corner
      - met
@@ -730,9 +733,16 @@ electrical characteristics, from the same sign-off run.
      - 12.5 nA at ss_cold
    * - limiter_clamp
      - Own row. Settled VOUT at most 1.95 V with 100 uA into the limiter, every corner with mismatch
+     - missed at ss_cold
+     - D
+     - 1.980 V, ss_cold sample 30 (1.926 V in the run of 93e1722, with other mismatch draws of the
+       limiter); pending with its analysis
+   * - dead_pg
+     - Own row. PG over VOUT at least 0.9 after 2 ms from dead nodes at 1.30 V, trimmed, every corner with
+       mismatch
      - met
-     - S
-     - 1.926 V, ss_cold sample 18
+     - D
+     - 0.99993, ff_hot sample 19
    * - gate_parity
      - Own row. Forward over reverse charge at least 1 in one compensated PMOS stage, tt
      - met
@@ -914,6 +924,29 @@ and pg_comp as its schematic, gave:
 VOUT does not stall on the clamp, because VREF follows vcopy within microseconds of the bias start. PG
 rises about 40 us after VOUT has passed the trip, which is the ready sequence. ss_cold and ff_hot were not
 run to completion in this revision.
+
+The monitor alone is started from dead nodes in every CI run. Bench pg_trim drives VOUT from 0 V to 1.30 V
+in 50 us through 1 kOhm, with every node at 0 V and nothing preset, and holds it for 2 ms with the sample's
+production code (row dead_pg, PG over VOUT at least 0.9 at the end, 30 samples at every corner). Its
+trip ramps start the same way: VOUT rises from 0 V in 50 us and waits 300 us before the slow ramp, so the
+trimmed thresholds above are those of a part that has just powered up. In the .ci/run of revision
+2ec5365 every sample raised PG:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PG over VOUT at the end (dead_pg)
+     - 0.99993 to 1.00007
+     - 0.99995 to 1.00006
+     - 0.99993 to 1.00029
+   * - PG rises after VOUT starts (us)
+     - 107 to 145
+     - 146 to 215
+     - 80 to 98
 
 Bench pg_rearm continues the harvested sag of pg_fall (next section) to 0.85 V, below the brown-out trip,
 and then returns -14 dBm. It runs outside CI by ``make pg-rearm`` (``benches/pg_rearm.toml``). In our

@@ -594,6 +594,16 @@ Limiter
   each multiplied by 2.43 at VOUT. The limiter is not
   trimmed, so the reference's spread reaches the clamp in full, and the nominal clamp at 100 uA is already
   1.873 V at ss_cold because of the load regulation (1.755 V at 5 nA).
+- **Clamp yield at ss_cold (open).** Regenerating the divider for the trim table of attempt 3 (Trim at
+  every corner) left it with 199 resistors instead of 200, so every limiter device took the mismatch draw
+  of its neighbour. Sample 30 then settled at 1.980 V at ss_cold (lim_clamp, 100 uA, schematic limiter
+  and divider), against 1.910 V before, and it is the highest sample at tt (1.866 V) and ff_hot (1.771 V)
+  as well. The nominal clamp is unchanged (1.8686 V at ss_cold with either divider). Over the 30 ss_cold
+  samples the mean is 1.874 V and the sigma 41 mV, so 1.95 V lies only 1.9 sigma above the mean, and the
+  earlier 30 samples passed by their draws. The clamp target cannot move down to make room. The shunt
+  already reaches 1 nA at 1.617 V at tt and 1.472 V at ff_hot (rect_step_fade), 28 mV above where
+  -14 dBm settles at tt (1.589 V). The cure is less spread, most of which is VREF's (12.4 mV sigma,
+  times 2.43 at VOUT, from the bias mirror legs), and it stands in ``signoff/pending``.
 - **Clamp bench false state.** An operating point of 100 uA into VOUT from a current source (1 MOhm in
   parallel, or 11.8 V behind 100 kOhm) settled at 13.5 V or 9.9 V with the shunt gate at zero. A
   transient from a held 1.70 V settled too slowly, moving about 1 mV in the last 8 us of a 40 us run at

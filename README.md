@@ -20,8 +20,11 @@ The two tables below are the figures of the `signoff run` that `.ci/run` made on
 other cell was a schematic (rows marked E; rows marked S are schematic throughout, M the model), and
 pg_comp still had its 320 us ready delay and no fast-fall path. Rows with mismatch give the range over 30
 fixed-seed samples. Since then bias, vref and pg_comp are drawn and every bench of `signoff/bukwell.toml`
-simulates them extracted; the figures that this revision's own runs gave follow the tables, each with its
-run. A complete `.ci/run` of this revision had not finished when these documents were written.
+simulates them extracted. The rows marked D give the figures of the `.ci/run` of revision 2ec5365 instead,
+with bias, vref and pg_comp extracted and cstore, divider and limiter schematic, and the other figures of
+this revision's own runs follow the tables, each with its run. That run ended with `signoff/bukwell.toml`
+and `signoff/blocks.toml` failing only on items that now stand in `signoff/pending`, and with rect_core
+signed off; later commits change only documents and the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,14 +35,14 @@ run. A complete `.ci/run` of this revision had not finished when these documents
 | vout_m17dbm_1meg (stretch): drift from 1.25 V, -17 dBm | ≥ 0 mV/µs | fails: window 9.2 mV below the hold | | | rect_m17 | E | printed |
 | main_tt: PG over VOUT, whole harvester, -14 dBm | ≥ 0.9 | 0.990 (PG after 6,692 cycles) | | | whole | E | met |
 | main: the same at every corner | ≥ 0.9 | 0.990 | 0.990 (16,525 cycles) | 0.990 (5,816 cycles) | whole | E | met |
-| pg_rise_trimmed | 1.16 to 1.24 V | 1.186 to 1.214 | 1.192 to 1.216 | 1.175 to 1.202 | pg_trim | S | met |
-| pg_hysteresis | 60 to 160 mV | 83.7 to 112.2 | 71.2 to 100.1 | 74.4 to 102.2 | pg_trim | S | met |
-| pg_untrimmed_sigma (printed) | none | 27.9 mV | 28.7 mV | 26.9 mV | pg_trim | S | printed |
+| pg_rise_trimmed | 1.16 to 1.24 V | 1.187 to 1.212 | 1.190 to 1.216 | 1.175 to 1.198 | pg_trim | D | met |
+| pg_hysteresis | 60 to 160 mV | 94.5 to 119.9 | 85.8 to 107.9 | 91.5 to 110.0 | pg_trim | D | met |
+| pg_untrimmed_sigma (printed) | none | 22.6 mV | 23.2 mV | 22.0 mV | pg_trim | D | printed |
 | trim_span | ≥ 400 mV | 410.6 | | | trim_range | S | met |
 | trim_step | ≤ 28 mV | 27.67 | | | trim_range | S | met |
 | pg_low: highest PG/VOUT below the trip | ≤ 0.1 | 4.6e-5 | 2.4e-4 | 9.3e-5 | pg_range | S | met |
 | pg_high: lowest PG/VOUT above the trip | ≥ 0.9 | 1.000 | 0.997 | 1.000 | pg_range | S | met |
-| iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 237.5 | | | iq | S | met |
+| iq_1v5: monitor, reference and limiter current | ≤ 400 nA | 275.9 | | | iq | D | met |
 | limiter_phase_margin: least of 31 cases | ≥ 45° | 61.8 | 49.5 | 53.5 | lim_loop | S | met |
 | bias_startup: bias after a 10 ms ramp | ≥ 2 nA | 15.0 | 12.5 | 19.0 | bias_start | S | met |
 | model_agreement: model against transistors, -14 dBm, 1 MΩ | ≤ 8 % | 1.57 (model 1.564 V, transistors 1.589 V) | | | model | M, E | met |
@@ -76,23 +79,25 @@ divider, limiter and cstore schematic unless a row says otherwise):
 
 | Item | Figure | Run |
 |---|---|---|
-| bias, vref, pg_comp | DRC 0 errors (Magic and KLayout), LVS match; areas 16,314, 23,961 and 19,192 µm², wiring 1,171, 297 and 1,459 fF; rect_core 7,355 µm² | `signoff run signoff/blocks.toml` |
+| bias, vref, pg_comp | DRC 0 errors, LVS match; areas 16,314, 23,961 and 18,807 µm², wiring 1,171, 297 and 1,458 fF; rect_core 7,355 µm² | `signoff run` in the .ci/run of revision 2ec5365 |
 | bias_startup_drawn (≥ 2 nA) | 14.77 / 12.33 / 18.72 nA at tt / ss_cold / ff_hot | bias_start, blocks |
 | trip_drawn, hysteresis_drawn (30 samples, met on the schematic divider) | pending until the divider, limiter and cstore are drawn | pg_trim, blocks |
 | trim_span_drawn, trim_step_drawn (schematic divider) | 403.5 / 416.3 / 388.2 mV and 27.10 / 27.87 / 26.08 mV; the span at ff_hot misses 400 mV | `signoff sim signoff/blocks.toml trim_range` |
-| rect_m14 (drift from 1.25 V) | 24.1 / 3.17 / 7.01 mV/µs | rect_m14, in a first .ci/run of this work (revision 8c25268), stopped before its end on a loaded machine |
-| rect_m10 (drift from 1.2247 V) | 1.41 / 5.19 mV/µs at tt / ss_cold; ff_hot 34.9 mV below the hold (out of reach) | rect_m10, same run |
+| rect_m14 (drift from 1.25 V) | 24.1 / 3.17 / 7.03 mV/µs | rect_m14, .ci/run of revision 2ec5365 |
+| rect_m10 (drift from 1.2247 V) | 1.41 / 5.20 mV/µs at tt / ss_cold; ff_hot 34.9 mV below the hold (out of reach) | rect_m10, same run |
 | dead start at -14 dBm, tt (pg_comp schematic) | VOUT at the trip after 56,850 cycles, PG after 94,275 cycles at VOUT 1.582 V, PG/VOUT 0.9997; at most 0.066 before the trip | `make dead-start` |
 | recovery after a harvested sag, tt | PG low until the trip and ready, then PG rises | `make pg-rearm` |
-| pg_fall_margin (≥ -50 mV) | -216 / -269 / -170 mV on the drawn pg_comp (-18 / -23 / -49 mV on the schematic, in the comparator's own runs) | pg_fall, .ci/run of revision a6f9faf |
+| pg_fall_margin (≥ -50 mV) | -234 / -260 / -182 mV on the drawn pg_comp (-18 / -23 / -49 mV on the schematic, in the comparator's own runs) | pg_fall, .ci/run of revision 2ec5365 |
 | dead_peak (≤ 1.95 V) | 2.132 V at tt, 2.040 V at ff_hot once VREF and the clamp have settled; ss_cold not run to its end | `make dead-peak` |
-| sag_pg_low (≤ 0.1), ss_cold | 0.998 after the sag to 0.3 V on the drawn pg_comp (open) | pg_sag |
-| whole (PG/VOUT ≥ 0.9) | 0.990 at every corner, PG after 10,714 / 22,134 / 10,015 cycles | whole, .ci/run of revision a6f9faf |
+| sag_pg_low (≤ 0.1), ss_cold | 0.750 after the sag to 0.3 V on the drawn pg_comp (open) | pg_sag, same run |
+| whole (PG/VOUT ≥ 0.9) | 0.990 at every corner, PG after 11,002 / 23,998 / 10,320 cycles | whole, same run |
+| dead_pg (PG/VOUT ≥ 0.9, 30 samples, monitor from dead nodes held at 1.30 V) | at least 0.9999 at every corner, PG 107 to 145 / 146 to 215 / 80 to 98 µs after VOUT starts | pg_trim, same run |
+| limiter_clamp (≤ 1.95 V, 30 samples) | 1.618 to 1.980 V over the 90 samples; ss_cold sample 30 reads 1.980 V (open) | lim_clamp, same run |
 | model_agreement (≤ 8 %) | 1.62 % (model 1.560 V, transistors 1.586 V) | model, same run |
-| iq from 1.5 V at ff_hot | 428.3 nA | iq |
+| iq from 1.5 V at ff_hot | 426.1 nA | `signoff sim signoff/bukwell.toml iq --corner ff_hot` |
 
 `signoff/pending` gives every open item with its reason: eff_m10dbm_250k at ff_hot (out of reach), the
-fall of PG on the drawn pg_comp, the trim span at ff_hot, the rows that wait for the divider, limiter and
+limiter clamp of one ss_cold sample, the fall of PG on the drawn pg_comp, the trim span at ff_hot, the rows that wait for the divider, limiter and
 cstore layouts, dead_peak at ff_hot, the runs that stay outside CI, and the crossings and limiter items of
 earlier work.
 
