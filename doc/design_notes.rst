@@ -554,6 +554,8 @@ that preset read a step of 32.8 mV (code 10 to 11), from a ready chain left half
   27.75 mV on the worse of ss_cold and tt. trim_range (``signoff sim signoff/blocks.toml trim_range``,
   schematic divider, bias, vref and pg_comp drawn) gives tt 403.5 mV span and 27.10 mV largest step,
   ss_cold 416.3 mV and 27.87 mV, ff_hot 388.2 mV and 26.08 mV. Everything holds but the span at ff_hot.
+  The other monitor and harvester decks still carry the option, so at ss_cold their trips at the upper
+  codes can read up to about 6 mV high.
 
 Limiter
 -------
